@@ -24,6 +24,17 @@ def data_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", ""), name)
 
 
+def read_lines(name):
+    path = data_path(name)
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{name}: cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{name}: not a text file") from None
+
+
 def parse_number(token, where):
     if NUMBER.fullmatch(token):
         value = float(token)
@@ -45,14 +56,7 @@ class Table:
 
     def __init__(self, name):
         self.name = name
-        path = data_path(name)
-        try:
-            with open(path, encoding="ascii") as handle:
-                lines = handle.read().splitlines()
-        except OSError as error:
-            raise MeasureError(f"{name}: cannot read {path}: {error.strerror}") from None
-        except UnicodeDecodeError:
-            raise MeasureError(f"{name}: not a text file") from None
+        lines = read_lines(name)
         if not lines or not lines[0].split():
             raise MeasureError(f"{name}: no header line")
         self.names = lines[0].split()
@@ -227,6 +231,87 @@ def run_settle(arguments):
     return [(name, settle)]
 
 
+# noise shares
+
+def read_noise_totals(name, prefix):
+    """Integrated noise by vector, from ngspice's 'print all' of the noise2 plot."""
+    lines = read_lines(name)
+    totals = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        # Noise-source names of OSDI devices hold spaces, so the value is split off at the last ' = '.
+        vector, equals, value = line.rpartition(" = ")
+        vector = vector.strip()
+        if not equals or not vector:
+            raise MeasureError(f"{name}: line {number} is not 'name = value'")
+        if vector in totals:
+            # the BSIM flicker source is listed twice under one name
+            continue
+        totals[vector] = parse_number(value.strip(), f"{name}: line {number}")
+    if prefix not in totals:
+        raise MeasureError(f"{name}: no {prefix} vector")
+    return totals
+
+
+def device_totals(totals, prefix):
+    """Each device's integrated noise, without the per-source vectors that follow its name."""
+    names = [vector for vector in totals if vector.startswith(prefix + "_")]
+    devices = {}
+    for vector in names:
+        if any(vector != other and vector.startswith(other + "_") for other in names):
+            continue
+        # n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos becomes xafe.xblocks.xbias.xm1
+        path = vector[len(prefix) + 1:]
+        kind, dot, path = path.partition(".")
+        instance, dot, _ = path.rpartition(".")
+        if not kind or not instance:
+            raise MeasureError(f"device vector {vector!r} names no instance")
+        devices[instance] = devices.get(instance, 0.0) + totals[vector] ** 2
+    return devices
+
+
+def noise_shares(devices, total, groups):
+    """Percent of the output noise power from each group of instance prefixes, and the rest."""
+    if total <= 0:
+        raise MeasureError(f"total noise {total:g} is not positive")
+    power = math.fsum(devices.values())
+    # The devices must account for the total, or the listing is not the whole circuit.
+    if abs(power - total ** 2) > 0.01 * total ** 2:
+        raise MeasureError(f"devices give {math.sqrt(power):.4g} rms against a total of {total:.4g}")
+    shares = {group: 0.0 for group, _ in groups}
+    shares["other"] = 0.0
+    for instance, value in devices.items():
+        owner = "other"
+        for group, prefixes in groups:
+            if any(instance == prefix or instance.startswith(prefix + ".") for prefix in prefixes):
+                owner = group
+                break
+        shares[owner] += 100 * value / total ** 2
+    return shares
+
+
+def run_shares(arguments):
+    groups = []
+    for text in arguments.group:
+        group, equals, prefixes = text.partition("=")
+        if not equals or not prefixes:
+            raise MeasureError(f"--group {text!r} is not NAME=PREFIX[,PREFIX]")
+        groups.append((check_figure_name(group), [prefix for prefix in prefixes.split(",") if prefix]))
+    if not groups:
+        raise MeasureError("give at least one --group")
+    totals = read_noise_totals(arguments.file, arguments.total)
+    devices = device_totals(totals, arguments.total)
+    shares = noise_shares(devices, totals[arguments.total], groups)
+    if arguments.devices:
+        # whole listing for a look, largest first
+        ranked = sorted(devices.items(), key=lambda item: -item[1])
+        with open(data_path(arguments.devices), "w", encoding="ascii") as handle:
+            for instance, value in ranked:
+                handle.write(f"{instance} {100 * value / totals[arguments.total] ** 2:.3f}\n")
+    return [(check_figure_name(f"{arguments.name}_{group}_pct"), share) for group, share in shares.items()]
+
+
 # command line
 
 def parser():
@@ -254,6 +339,14 @@ def parser():
     settle.add_argument("--name", required=True)
     settle.add_argument("--time", default="time", metavar="COLUMN")
     settle.set_defaults(run=run_settle)
+
+    shares = commands.add_parser("shares", help="shares of the output noise power by block")
+    shares.add_argument("file", metavar="FILE")
+    shares.add_argument("--total", default="onoise_total", metavar="VECTOR")
+    shares.add_argument("--group", action="append", default=[], metavar="NAME=PREFIX[,PREFIX]")
+    shares.add_argument("--name", required=True)
+    shares.add_argument("--devices", metavar="FILE", help="write each instance's share here")
+    shares.set_defaults(run=run_shares)
     return top
 
 

@@ -24,7 +24,10 @@ Iphoto pd 0 dc 10n ac 1
 Xshot pd 0 photodiode_shot current=10n
 
 .control
-noise v(vout) Iphoto dec 20 1 1meg
+noise v(vout) Iphoto dec 20 1 1meg 1
 let vout_rms_mv = onoise_total * 1000
 print vout_rms_mv
+
+* each device's integrated output noise, for the shares by block
+print all > noise_totals.txt
 .endc

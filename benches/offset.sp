@@ -18,12 +18,18 @@ Xmode_driver mode_source mode vddd 0 pin_driver
 Xafe vdda 0 pd vout en mode logsense_afe
 Cadc vout 0 2p
 
+* photodiode, photocurrent at 10^v(decade) amperes
 Xphotodiode pd 0 photodiode
-Iphoto pd 0 1n
+Vdecade decade 0 -9
+Bphoto pd 0 I = pow(10, v(decade))
 
 .control
-op
-let vout_mv = v(vout) * 1000
-let ready_v = v(xafe.ready)
-print vout_mv ready_v
+* The output at 1 nA is reached by a sweep down from 100 nA. A fresh operating point at 1 nA fell
+* back to ngspice's transient operating point in some samples at ss_cold, which stopped before
+* the loop had settled and read about 15 mV high.
+dc Vdecade -7 -9 -0.25
+meas dc output_1n find v(vout) at=-9
+meas dc ready_v find v(xafe.xblocks.ready) at=-9
+let vout_mv = output_1n * 1000
+print vout_mv
 .endc

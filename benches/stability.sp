@@ -1,33 +1,21 @@
 logsense loop stability of the photoreceptor and the output buffer
 
-.include circuits/logsense_pr.spice
-.include circuits/logsense_bias.spice
-.include circuits/logsense_buf.spice
+.include circuits/logsense_afe.spice
 .include benches/photodiode.spice
 .include benches/driver.spice
 
-.param vdd=1.2
+.param vdd=1.2 fast=1
 
 * supplies and digital pins
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Ven en_source 0 {vdd}
-Vmode mode_source 0 {vdd}
+Vmode mode_source 0 {vdd*fast}
 Xen_driver en_source en vddd 0 pin_driver
 Xmode_driver mode_source mode vddd 0 pin_driver
 
-* The channel as in the analog top, with each loop opened by a zero-volt probe that the AC runs drive.
-Xphotoreceptor vdda 0 pd vlog feedback vmid vref ib_pr en ready mode logsense_pr
-Xbias vdda 0 en mode ready ib_pr ib_buf vref vmid logsense_bias
-Xbuffer vdda 0 vlog buffer_feedback vout ib_buf en logsense_buf
-Cwire_pd pd 0 5f
-Cwire_vlog vlog 0 10f
-Cwire_vmid vmid 0 8f
-Cwire_vref vref 0 5f
-Cwire_ib_pr ib_pr 0 6f
-Cwire_ib_buf ib_buf 0 6f
-Cwire_ready ready 0 5f
-Cwire_vout vout 0 10f
+* the analog top's blocks and wire loads, with both loops opened at their feedback ports
+Xblocks vdda 0 pd vlog feedback vout buffer_feedback en mode logsense_blocks
 Cadc vout 0 2p
 
 * loop probes, voltage and current injection at the load side of each break
@@ -46,14 +34,16 @@ set wr_singlescale
 set wr_vecnames
 save vlog feedback vout buffer_feedback i(Vprobe) i(Vprobe_buffer)
 
-* Fast mode first, because the mode source can only be lowered from here.
+* Each mode starts from a fresh operating point. From the fast-mode solution the low-power point
+* converged at ss_cold only by ngspice's transient fallback.
 foreach level 1 0
+  alterparam fast = $level
   if $level = 1
     set mode = fast
   else
     set mode = low_power
-    alter Vmode dc = 0
   end
+  reset
 
   * photoreceptor, 1 nA to 1 uA at five points a decade
   let index = 0

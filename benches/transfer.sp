@@ -27,6 +27,19 @@ Bphoto pd 0 I = pow(10, v(decade))
 Btemperature temperature 0 V = temper
 Rtemperature temperature 0 1meg
 
+* operating-point copies of three amplifier devices
+* The drawn photoreceptor is simulated from its extraction, whose devices carry no schematic names.
+* Each copy has the size of its device in logsense_pr and sits at the voltages of that device's
+* nodes, so its Vds - Vdsat is the device's own. The copies draw from their own sources.
+Edriver_drain driver_drain 0 xafe.vlog 0 1
+Edriver_gate driver_gate 0 xafe.xblocks.xphotoreceptor.stage1 0 1
+Xdriver_copy driver_drain driver_gate 0 0 sg13_lv_nmos w=4u l=1u ng=4
+Eamplifier_bias amplifier_bias 0 xafe.xblocks.ib_pr 0 1
+Eload_drain load_drain 0 xafe.vlog 0 1
+Xload_copy load_drain amplifier_bias vdda vdda sg13_lv_pmos w=16u l=2u ng=4
+Etail_drain tail_drain 0 xafe.xblocks.xphotoreceptor.tail 0 1
+Xtail_copy tail_drain amplifier_bias vdda vdda sg13_lv_pmos w=8u l=2u ng=2
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,7 +53,13 @@ foreach level 1 0
   end
   reset
 
-  * five points a decade
+  * five points a decade, with the Vds and Vdsat of the devices that set the operating windows
+  save all @n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vds] @n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vdss]
+  save @n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vds] @n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vdss]
+  save @n.xafe.xblocks.xbuffer.xmirror_out.nsg13_lv_pmos[vds] @n.xafe.xblocks.xbuffer.xmirror_out.nsg13_lv_pmos[vdss]
+  save @n.xdriver_copy.nsg13_lv_nmos[vds] @n.xdriver_copy.nsg13_lv_nmos[vdss]
+  save @n.xload_copy.nsg13_lv_pmos[vds] @n.xload_copy.nsg13_lv_pmos[vdss]
+  save @n.xtail_copy.nsg13_lv_pmos[vds] @n.xtail_copy.nsg13_lv_pmos[vdss]
   dc Vdecade -10 -6 0.2
   let current = exp(2.302585093 * v(decade))
   let output = v(vout)
@@ -48,28 +67,61 @@ foreach level 1 0
 
   * slope factor of Mfb from its own gate between 1 nA and 100 nA
   let thermal = 8.617333e-5 * (v(temperature)[0] + 273.15)
-  let feedback_slope = (v(xafe.vlog)[15] - v(xafe.vlog)[5]) / 2
-  let slope_factor = feedback_slope / (2.302585093 * thermal)
+  meas dc feedback_1n find v(xafe.vlog) at=-9
+  meas dc feedback_100n find v(xafe.vlog) at=-7
+  let slope_factor = (feedback_100n - feedback_1n) / (2 * 2.302585093 * thermal)
   print slope_factor
 
-  * output level at iref as a share of vdda
-  let level_ratio = v(vout)[10] / v(vdda)[10]
-  print level_ratio
+  * Output level at the nominal iref of 10 nA as a share of vdda, and at 1 nA in millivolts
+  meas dc output_10n find v(vout) at=-8
+  meas dc output_1n find v(vout) at=-9
+  meas dc supply_10n find v(vdda) at=-8
+  let level_ratio = output_10n / supply_10n
+  let level_1n_mv = output_1n * 1000
+  print level_ratio level_1n_mv
+
+  * iref as the photocurrent at which vlog crosses vmid
+  * Mfb and Mref match and their sources sit at pd and vref, which the loop holds together, so
+  * the crossing lies at iref less the dark current (10 pA at most).
+  meas dc iref_decade when v(xafe.vlog)=v(xafe.xblocks.vmid)
+  let iref_na = exp(2.302585093 * iref_decade) / 1n
+  print iref_na
 
   * headroom Vds - Vdsat at both ends of the range
-  foreach decade -10 -6
-    alter Vdecade dc = $decade
-    op
-    let headroom_buffer_tail_mv = 1000 * (@n.xafe.xbuffer.xtail.nsg13_lv_nmos[vds] - @n.xafe.xbuffer.xtail.nsg13_lv_nmos[vdss])
-    let headroom_buffer_pair_mv = 1000 * (@n.xafe.xbuffer.xinput.nsg13_lv_nmos[vds] - @n.xafe.xbuffer.xinput.nsg13_lv_nmos[vdss])
-    let headroom_buffer_mirror_mv = 1000 * (abs(@n.xafe.xbuffer.xmirror_out.nsg13_lv_pmos[vds]) - abs(@n.xafe.xbuffer.xmirror_out.nsg13_lv_pmos[vdss]))
-    let headroom_amplifier_driver_mv = 1000 * (@n.xafe.xphotoreceptor.xdriver.nsg13_lv_nmos[vds] - @n.xafe.xphotoreceptor.xdriver.nsg13_lv_nmos[vdss])
-    let headroom_amplifier_load_mv = 1000 * (abs(@n.xafe.xphotoreceptor.xload.nsg13_lv_pmos[vds]) - abs(@n.xafe.xphotoreceptor.xload.nsg13_lv_pmos[vdss]))
-    let headroom_amplifier_tail_mv = 1000 * (abs(@n.xafe.xphotoreceptor.xtail.nsg13_lv_pmos[vds]) - abs(@n.xafe.xphotoreceptor.xtail.nsg13_lv_pmos[vdss]))
+  let buffer_tail = 1000 * (@n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vds] - @n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vdss])
+  let buffer_pair = 1000 * (@n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vds] - @n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vdss])
+  let buffer_mirror = 1000 * (abs(@n.xafe.xblocks.xbuffer.xmirror_out.nsg13_lv_pmos[vds]) - abs(@n.xafe.xblocks.xbuffer.xmirror_out.nsg13_lv_pmos[vdss]))
+  let amplifier_driver = 1000 * (@n.xdriver_copy.nsg13_lv_nmos[vds] - @n.xdriver_copy.nsg13_lv_nmos[vdss])
+  let amplifier_load = 1000 * (abs(@n.xload_copy.nsg13_lv_pmos[vds]) - abs(@n.xload_copy.nsg13_lv_pmos[vdss]))
+  let amplifier_tail = 1000 * (abs(@n.xtail_copy.nsg13_lv_pmos[vds]) - abs(@n.xtail_copy.nsg13_lv_pmos[vdss]))
+  * the sweep's ends, 100 pA and 1 uA
+  let last = length(v(decade)) - 1
+  foreach point 0 $&last
+    let headroom_buffer_tail_mv = buffer_tail[$point]
+    let headroom_buffer_pair_mv = buffer_pair[$point]
+    let headroom_buffer_mirror_mv = buffer_mirror[$point]
+    let headroom_amplifier_driver_mv = amplifier_driver[$point]
+    let headroom_amplifier_load_mv = amplifier_load[$point]
+    let headroom_amplifier_tail_mv = amplifier_tail[$point]
     print headroom_buffer_tail_mv headroom_buffer_pair_mv headroom_buffer_mirror_mv
     print headroom_amplifier_driver_mv headroom_amplifier_load_mv headroom_amplifier_tail_mv
-    destroy
   end
+  destroy all
+
+  * Inversion coefficient of Mfb at 1 uA
+  * The loop holds Mfb's source, so the local slope of its gate against ln(I) is Id / gm. Its fall
+  * from 10 nA to 1 uA gives gm n Ut / Id at 1 uA, and the EKV interpolation
+  * gm n Ut / Id = 1 / (0.5 + sqrt(0.25 + IC)) turns that into an inversion coefficient.
+  dc Vdecade -8.1 -5.9 0.05
+  meas dc weak_low find v(xafe.vlog) at=-8.05
+  meas dc weak_high find v(xafe.vlog) at=-7.95
+  meas dc strong_low find v(xafe.vlog) at=-6.05
+  meas dc strong_high find v(xafe.vlog) at=-5.95
+  let gm_ratio = (weak_high - weak_low) / (strong_high - strong_low)
+  let feedback_inversion = (1 / gm_ratio - 0.5) ^ 2 - 0.25
+  print feedback_inversion
+  destroy all
+
   alter Vdecade dc = -8
   destroy all
 end

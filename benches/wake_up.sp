@@ -25,12 +25,12 @@ Iphoto pd 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
-save vout pd xafe.vref xafe.vmid en
+save vout pd xafe.xblocks.vref xafe.xblocks.vmid en
 tran 10n 50u 0 10n
 
 * enable time, the driver's output crossing half the supply
 meas tran enable_time when v(en)=0.6 rise=1
-meas tran vref_enable find v(xafe.vref) at=enable_time
+meas tran vref_enable find v(xafe.xblocks.vref) at=enable_time
 let vref_at_enable_mv = vref_enable * 1000
 meas tran pd_final find v(pd) at=50u
 meas tran pd_peak max v(pd) from=2u to=50u
@@ -41,6 +41,6 @@ echo "enable_s = $&enable_time"
 * settling times, on an even grid
 linearize
 let vout_after = v(vout)
-let vmid_after = v(xafe.vmid)
+let vmid_after = v(xafe.xblocks.vmid)
 wrdata wake_up.dat vout_after vmid_after
 .endc

@@ -3,27 +3,51 @@
 .subckt logsense_bias vdda vss en mode ready ib_pr ib_buf iref vmid
 
 * enable and mode inverters
-Xenable_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
-Xenable_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
-Xmode_n mode_b mode vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
-Xmode_p mode_b mode vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
+Xenable_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xenable_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmode_n mode_b mode vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmode_p mode_b mode vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* beta-multiplier core
-Xm1 gate_n gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2 ; two units, near weak inversion at 100 nA
-Xm2 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=16 ; K = 8, deep weak inversion
-Xrcore core_source vss vss rhigh w=0.5u l=220u b=0 ; 0.71 Mohm sets 100 nA at typ
-Xm3 gate_p gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2 ; small units keep gate_p fast at start-up
-Xm4 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2 ; 1:1 with m3
+* beta-multiplier core, 18 units in one common-centroid array
+* m1 is two units, near weak inversion at 100 nA. m2 is 16 units for K = 8, in deep weak inversion.
+Xm1_1 gate_n gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_2 gate_n gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_01 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_02 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_03 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_04 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_05 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_06 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_07 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_08 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_09 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_10 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_11 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_12 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_13 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_14 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_15 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_16 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Three bars of the divider's unit in series, 0.71 Mohm for 100 nA at typ. Sharing the divider's bar
+* puts the core resistor in the same matched array.
+Xrcore1 core_source core_res_1 vss rhigh w=0.5u l=73.33u b=0
+Xrcore2 core_res_1 core_res_2 vss rhigh w=0.5u l=73.33u b=0
+Xrcore3 core_res_2 vss vss rhigh w=0.5u l=73.33u b=0
+* small units keep gate_p fast at start-up, m4 1:1 with m3
+Xm3_1 gate_p gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_2 gate_p gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_1 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_2 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcore_enable gate_p en core_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short device, cuts m2 leakage while disabled
 
 * rails while disabled
-Xgate_n_off gate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clamp only
-Xgate_p_off gate_p en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clamp only
+Xgate_n_off gate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xgate_p_off gate_p en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up
 * Current is injected into gate_n. m3 then still carries only what m2 draws at that gate_n, so the
 * comparator trips at the same gate_n with or without injection, and above it the core rises on its own.
-Xstart_enable start_supply en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch
+Xstart_enable start_supply en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow, about 0.6 uA of injection
 
 * ready comparator
@@ -33,89 +57,109 @@ Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.
 Xcopy compare gate_p vdda vdda sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of m3
 Xsense compare gate_n vss vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; trips at 0.55 to 0.7 of the final current
 Xhold compare gate_n hold_source vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; doubles sense once ready, for hysteresis
-Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch
+Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcompare_on compare en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds not ready while disabled
 Xdetect detect compare vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold tracks gate_n
 Xdetect_load detect gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, no current once ready
-Xready_b_n ready_b detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
-Xready_b_p ready_b detect vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
-Xready_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
-Xready_p ready ready_b vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
+Xready_b_n ready_b detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xready_b_p ready_b detect vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xready_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xready_p ready ready_b vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ib_pr sink
 * The legs are narrower than m1 because their drains sit near 0.8 V, where drain-induced barrier
 * lowering gives these long devices about 1.6 times the current of m1 at 0.17 V.
 Xpr_enable ib_pr en pr_common vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short device, cuts leg leakage while disabled
 Xpr_low pr_common gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 100 nA
-Xpr_fast pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u m=10 ; ten legs, as the pin sits lower at 1 uA
-Xpr_switch pr_common mode pr_fast_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+* ten fast legs, as the pin sits lower at 1 uA
+Xpr_fast01 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast02 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast03 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast04 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast05 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast06 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast07 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast08 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast09 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast10 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_switch pr_common mode pr_fast_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ib_buf source
 Xbuf_low ib_buf gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, 50 nA
-Xbuf_fast buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=9 ; adds 0.45 uA in fast mode
-Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+* nine fast legs add 0.45 uA in fast mode
+Xbuf_fast1 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast2 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast3 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast4 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast5 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast6 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast7 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast8 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_fast9 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * iref sink
 * Five m1 units in series carry a tenth of m1's current and shield the bottom units from the
 * pin voltage, so iref moves by only a few percent over the 0.4 to 0.8 V that vref spans.
-Xiref1 iref gate_n iref_stack_1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; m1 unit
-Xiref2 iref_stack_1 gate_n iref_stack_2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; m1 unit
-Xiref3 iref_stack_2 gate_n iref_stack_3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; m1 unit
-Xiref4 iref_stack_3 gate_n iref_stack_4 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; m1 unit
-Xiref5 iref_stack_4 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; m1 unit
+Xiref1 iref gate_n iref_stack_1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xiref2 iref_stack_1 gate_n iref_stack_2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xiref3 iref_stack_2 gate_n iref_stack_3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xiref4 iref_stack_3 gate_n iref_stack_4 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xiref5 iref_stack_4 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vmid divider
-* 50 equal segments of 266 kohm, 29 below vmid and 21 above, draw 90 nA at 1.2 V.
-Xdivider_enable divider_top en_b vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.6 mV drop at 90 nA
-Xlower01 vss lower_01 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower02 lower_01 lower_02 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower03 lower_02 lower_03 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower04 lower_03 lower_04 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower05 lower_04 lower_05 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower06 lower_05 lower_06 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower07 lower_06 lower_07 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower08 lower_07 lower_08 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower09 lower_08 lower_09 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower10 lower_09 lower_10 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower11 lower_10 lower_11 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower12 lower_11 lower_12 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower13 lower_12 lower_13 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower14 lower_13 lower_14 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower15 lower_14 lower_15 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower16 lower_15 lower_16 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower17 lower_16 lower_17 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower18 lower_17 lower_18 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower19 lower_18 lower_19 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower20 lower_19 lower_20 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower21 lower_20 lower_21 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower22 lower_21 lower_22 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower23 lower_22 lower_23 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower24 lower_23 lower_24 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower25 lower_24 lower_25 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower26 lower_25 lower_26 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower27 lower_26 lower_27 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower28 lower_27 lower_28 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xlower29 lower_28 vmid vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper01 vmid upper_01 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper02 upper_01 upper_02 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper03 upper_02 upper_03 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper04 upper_03 upper_04 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper05 upper_04 upper_05 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper06 upper_05 upper_06 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper07 upper_06 upper_07 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper08 upper_07 upper_08 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper09 upper_08 upper_09 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper10 upper_09 upper_10 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper11 upper_10 upper_11 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper12 upper_11 upper_12 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper13 upper_12 upper_13 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper14 upper_13 upper_14 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper15 upper_14 upper_15 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper16 upper_15 upper_16 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper17 upper_16 upper_17 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper18 upper_17 upper_18 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper19 upper_18 upper_19 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper20 upper_19 upper_20 vss rhigh w=0.5u l=82u b=0 ; unit segment
-Xupper21 upper_20 divider_top vss rhigh w=0.5u l=82u b=0 ; unit segment
+* 50 equal segments of 238 kohm, 29 below vmid and 21 above, draw 100 nA at 1.2 V. A segment is a
+* third of the core resistor, so core and divider match as one array of equal bars.
+Xdivider_enable divider_top en_b vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 mV drop at 100 nA
+Xlower01 vss lower_01 vss rhigh w=0.5u l=73.33u b=0
+Xlower02 lower_01 lower_02 vss rhigh w=0.5u l=73.33u b=0
+Xlower03 lower_02 lower_03 vss rhigh w=0.5u l=73.33u b=0
+Xlower04 lower_03 lower_04 vss rhigh w=0.5u l=73.33u b=0
+Xlower05 lower_04 lower_05 vss rhigh w=0.5u l=73.33u b=0
+Xlower06 lower_05 lower_06 vss rhigh w=0.5u l=73.33u b=0
+Xlower07 lower_06 lower_07 vss rhigh w=0.5u l=73.33u b=0
+Xlower08 lower_07 lower_08 vss rhigh w=0.5u l=73.33u b=0
+Xlower09 lower_08 lower_09 vss rhigh w=0.5u l=73.33u b=0
+Xlower10 lower_09 lower_10 vss rhigh w=0.5u l=73.33u b=0
+Xlower11 lower_10 lower_11 vss rhigh w=0.5u l=73.33u b=0
+Xlower12 lower_11 lower_12 vss rhigh w=0.5u l=73.33u b=0
+Xlower13 lower_12 lower_13 vss rhigh w=0.5u l=73.33u b=0
+Xlower14 lower_13 lower_14 vss rhigh w=0.5u l=73.33u b=0
+Xlower15 lower_14 lower_15 vss rhigh w=0.5u l=73.33u b=0
+Xlower16 lower_15 lower_16 vss rhigh w=0.5u l=73.33u b=0
+Xlower17 lower_16 lower_17 vss rhigh w=0.5u l=73.33u b=0
+Xlower18 lower_17 lower_18 vss rhigh w=0.5u l=73.33u b=0
+Xlower19 lower_18 lower_19 vss rhigh w=0.5u l=73.33u b=0
+Xlower20 lower_19 lower_20 vss rhigh w=0.5u l=73.33u b=0
+Xlower21 lower_20 lower_21 vss rhigh w=0.5u l=73.33u b=0
+Xlower22 lower_21 lower_22 vss rhigh w=0.5u l=73.33u b=0
+Xlower23 lower_22 lower_23 vss rhigh w=0.5u l=73.33u b=0
+Xlower24 lower_23 lower_24 vss rhigh w=0.5u l=73.33u b=0
+Xlower25 lower_24 lower_25 vss rhigh w=0.5u l=73.33u b=0
+Xlower26 lower_25 lower_26 vss rhigh w=0.5u l=73.33u b=0
+Xlower27 lower_26 lower_27 vss rhigh w=0.5u l=73.33u b=0
+Xlower28 lower_27 lower_28 vss rhigh w=0.5u l=73.33u b=0
+Xlower29 lower_28 vmid vss rhigh w=0.5u l=73.33u b=0
+Xupper01 vmid upper_01 vss rhigh w=0.5u l=73.33u b=0
+Xupper02 upper_01 upper_02 vss rhigh w=0.5u l=73.33u b=0
+Xupper03 upper_02 upper_03 vss rhigh w=0.5u l=73.33u b=0
+Xupper04 upper_03 upper_04 vss rhigh w=0.5u l=73.33u b=0
+Xupper05 upper_04 upper_05 vss rhigh w=0.5u l=73.33u b=0
+Xupper06 upper_05 upper_06 vss rhigh w=0.5u l=73.33u b=0
+Xupper07 upper_06 upper_07 vss rhigh w=0.5u l=73.33u b=0
+Xupper08 upper_07 upper_08 vss rhigh w=0.5u l=73.33u b=0
+Xupper09 upper_08 upper_09 vss rhigh w=0.5u l=73.33u b=0
+Xupper10 upper_09 upper_10 vss rhigh w=0.5u l=73.33u b=0
+Xupper11 upper_10 upper_11 vss rhigh w=0.5u l=73.33u b=0
+Xupper12 upper_11 upper_12 vss rhigh w=0.5u l=73.33u b=0
+Xupper13 upper_12 upper_13 vss rhigh w=0.5u l=73.33u b=0
+Xupper14 upper_13 upper_14 vss rhigh w=0.5u l=73.33u b=0
+Xupper15 upper_14 upper_15 vss rhigh w=0.5u l=73.33u b=0
+Xupper16 upper_15 upper_16 vss rhigh w=0.5u l=73.33u b=0
+Xupper17 upper_16 upper_17 vss rhigh w=0.5u l=73.33u b=0
+Xupper18 upper_17 upper_18 vss rhigh w=0.5u l=73.33u b=0
+Xupper19 upper_18 upper_19 vss rhigh w=0.5u l=73.33u b=0
+Xupper20 upper_19 upper_20 vss rhigh w=0.5u l=73.33u b=0
+Xupper21 upper_20 divider_top vss rhigh w=0.5u l=73.33u b=0
 
 .ends logsense_bias

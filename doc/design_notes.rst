@@ -1,11 +1,12 @@
 Design notes
 ============
 
-Each note records a failure met while building the first cut of the channel, what caused it and
-how it was fixed. Every figure is from the schematic. A bench name in parentheses means the
-project's bench of that name under ``signoff sim``. The other figures come from development decks
-that loaded the same block schematics with ideal bias currents in place of the bias generator, or
-the bias generator alone with ideal loads. Those decks were not kept.
+Each note records a failure met while building the channel, what caused it and how it was fixed.
+The notes on the first cut give figures from the schematic, and the notes on the drawn cells say
+whether a figure comes from the schematic or from the extracted layout. A bench name in parentheses
+means the project's bench of that name under ``signoff sim``. The other figures come from
+development decks that loaded the same block schematics with ideal bias currents in place of the
+bias generator, or the bias generator alone with ideal loads. Those decks were not kept.
 
 Bench photodiode leaked through its clamp
 -----------------------------------------
@@ -112,8 +113,162 @@ inputs and not as a plusarg.
 Operating point after the mode change
 -------------------------------------
 
-In the stability bench at ss_cold, the first operating point after the mode source is lowered does
-not converge by Newton, gmin or source stepping from the fast-mode solution, and ngspice falls back
-to its transient operating point. That point converges and its margins agree with the neighbouring
-currents, so the loop figures stand, but signoff prints a note for it. A second bench with its own
-operating point for low-power mode would remove the fallback.
+In the stability bench at ss_cold, the first operating point after the mode source was lowered did
+not converge by Newton, gmin or source stepping from the fast-mode solution, and ngspice fell back
+to its transient operating point. The margins agreed with the neighbouring currents, but signoff
+printed a note for it. The bench now sets the mode by a parameter and resets the circuit, so each
+mode starts its own operating point, and no fallback note is printed at any corner (stability).
+
+Output noise comes from the reference path
+------------------------------------------
+
+The plan gave vref and vmid 0.1 mV each, but the noise bench at ff_hot on the schematic reads
+0.99 mV rms, of which 89 % of the power comes from the path that sets vref and vmid. Both are
+megaohm nodes, and above the feedback factor's zero (about 40 kHz to 0.5 MHz at 10 nA) their noise
+reaches vlog with a gain near 1 + CD/CF. The shares below are from the per-device listing that the
+noise bench writes (noise_devices.txt, ``signoff sim signoff/logsense.toml noise --corner ff_hot
+--schematic``), grouped by instance name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of the noise power
+     - rms alone
+   * - vmid divider, 50 rhigh segments
+     - 26.9 %
+     - 0.51 mV
+   * - Mref
+     - 22.9 %
+     - 0.47 mV
+   * - iref stack
+     - 21.6 %
+     - 0.46 mV
+   * - bias core mirrors (m1, m3, m4)
+     - 16.5 %
+     - 0.40 mV
+   * - amplifier
+     - 7.8 %
+     - 0.28 mV
+   * - photocurrent shot noise, Mfb, core resistor, buffer and the rest
+     - 4.3 %
+     - 0.21 mV
+
+The bench now prints the shares by block (noise_share_*_pct), which also work on the extracted
+cells. The row holds with a third of the limit to spare, so nothing was changed in the circuit. The
+layouts keep vref and vmid short and away from logic. A later noise reduction should start at the
+divider, whose noise falls with its resistance, and at a longer iref stack.
+
+Device probes on the extracted photoreceptor
+--------------------------------------------
+
+The transfer bench read the amplifier's Vds - Vdsat from device probes such as
+``@n.xafe.xphotoreceptor.xtail.nsg13_lv_pmos[vdss]``. The extracted photoreceptor renumbers its
+devices, so those probes fail once the cell is drawn. The bench now places a copy of each of the
+three devices, with the same size, at the voltages of that device's nodes, and reads the copy. Net
+names survive the extraction, so the copies follow the extracted circuit. On the schematic the
+copies give the same margins as the old probes (212.5 mV on the amplifier tail at typ).
+
+Extracted resistor bodies float
+-------------------------------
+
+With both cells extracted, the first whole run of signoff/logsense.toml printed transient-fallback
+notes for bandwidth, offset, channel and stability, transfer took 114 s at typ against 12 s on the
+schematic, and channel_sweep did not finish in 30 minutes. Magic leaves the body of each rhigh bar
+as a node of its own that only coupling capacitors reach, 55 in the bias generator and 13 in the
+photoreceptor, and every operating point has to find those nodes by gmin stepping. The
+configurations now give ngspice ``rshunt=1e13``, which ties every node to ground through 10 Tohm.
+transfer then takes 19 s and channel 152 s at typ, and channel_sweep about 9 minutes. The shunt
+moves the deviation at typ from 0.41 mV to 0.38 mV. Skipping gmin stepping altogether was four
+times faster again, but at ff_cold source stepping then failed and noise, bandwidth and one offset
+sample gave no value, so that option was dropped.
+
+Transient fallback left the loop unsettled
+------------------------------------------
+
+With the shunt in place, five of the 30 offset samples at ss_cold still found no operating point
+by Newton, gmin or source stepping and took ngspice's transient fallback. Each of them read about
+15 mV high. In sample 3, for example, the fallback gave 585.2 mV and a Newton solution of the same
+circuit 570.6 mV, with pd and vref equal in both but vlog 14.7 mV apart and a current still flowing
+into the Miller capacitor, so the 10 us transient had stopped before the loop settled. Hints for
+the bias core by .nodeset, a smaller gmin, other pivot tolerances and KLU each moved the failures
+to other samples. The offset bench now sweeps the photocurrent down from 100 nA to 1 nA, so the
+point at 1 nA starts from its neighbour, and no sample at ss_cold falls back (offset, ss_cold,
+sigma 4.75 mV, against 6.2 to 8.0 mV in the runs with fallbacks). The transfer bench read its
+headroom at two extra operating points, one of which fell back at ss_cold. It now takes Vds and
+Vdsat from the sweep itself. The channel bench still starts from a transient operating point at
+ss_cold, with the channel disabled and its amplifier nodes left without a bias current, and signoff
+notes it. Its sample is taken 20 us later against a second channel from the same start, and both
+read the same at every corner.
+
+Implant gaps at the corners of tie rings
+----------------------------------------
+
+The first DRC runs of both cells failed pSD.b where two ptap1 strips of a tie ring met at a corner
+0.3 um apart, leaving 0.24 um between their pSD shapes against 0.31 um. The photoreceptor's rings
+now leave 0.45 um at the corners, and the bias generator's draw a pSD strip over each tie line.
+LVS then reported tie strips that reached the rest of vss only through the substrate, because the
+ring's sides were joined by substrate alone. Metal1 now joins each ring across its corners.
+
+Resistor array pitch
+--------------------
+
+The 13 rhigh segments of the nulling resistors at a 1.0 um pitch failed EXTB.b, EXTB.c, Sal.b and
+pSD.b, because the gaps between the segments' implant and salicide-block shapes were narrower than
+the rules. At a 0.8 um pitch those shapes merge into one and the array is clean. The bias
+generator's 55 bars use the same pitch.
+
+Shorts and wrong joints found by LVS
+------------------------------------
+
+The photoreceptor's first LVS runs found en shorted to vdda, where the en track crossed the vdda
+track on Metal2, and mode shorted to stage1, where the mode switch's gate via landed on the stage1
+Metal1. vdda now crosses on Metal3 and the gate contact sits on the other side of the gate. LVS
+also counted four nulling resistors against two, because the head-to-head joints in the fast chain
+were drawn on the wrong ends, which was corrected.
+
+Dummies that LVS kept
+---------------------
+
+Dummies with their gates on vss and their diffusions on another net were kept by LVS as devices.
+signoff drops a dummy only when its gate, drain and source share one net. The dummies of Mfb and
+Mref now tie every terminal to vdda, and those of the input pair and the NMOS mirror to first,
+which adds a little gate capacitance to first.
+
+Comparator coupling in the first bias floorplan
+-----------------------------------------------
+
+The first bias layout put its logic at the south edge, and the compare and detect trunks ran side
+by side for about 55 um with 10.4 fF between them. On the extraction ready came 0.68 us after
+enable against 0.34 us on the schematic at typ, and at ff_cold the later ready let vref reach
+0.38 V and ib_pr grow before vlog was released, so pd overshot by 22.5 mV against 0.41 mV on the
+schematic (wake_up, with the photoreceptor on its schematic). The logic now sits directly under the
+PMOS array with bias nets between compare and detect. ready comes 0.59 us after enable at typ and
+the overshoot at ff_cold is 0.29 mV. The earlier ready ends the start-up injection sooner, so
+start-up at ss_cold went from 1.75 us to 1.93 us.
+
+Small DRC faults
+----------------
+
+The remaining first-run DRC faults were local and each was fixed where it was found. They were a
+poly notch between a dummy's gate and its contact landing (Gat.b), the vlog TopMetal1 strap running
+past the Miller capacitor's plate (TM1.a), Metal1 notches at via and ring joints (M1.b), a Metal1
+bar that covered only one of the detect device's three contacts (Cnt.h, M1.c), small Metal1
+islands beside the 0.15 um start-up device (M1.d), and a Metal2 notch and a lone Metal2 landing on
+the iref riser (M2.b, M2.d).
+
+PCell builds shared their temporary files
+-----------------------------------------
+
+One layout build stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the
+kit's PCell library writes fixed file names under TMPDIR and another KLayout run was using them.
+``make layout`` now gives each cell's build a TMPDIR of its own under build/gds.
+
+Shared mismatch draws in the bias generator
+-------------------------------------------
+
+The first cut drew m1, m2, the PMOS mirrors and the mode legs with m=, and each such group shared
+one mismatch draw. They are now separate unit instances, as the layout draws them. The first cut's
+30 samples gave 6.5 to 6.9 mV at typ, ss_hot and ff_hot on the schematic. With separate units and
+both cells extracted the sigma is 4.3 to 4.8 mV over the five corners (offset, worst 4.75 mV at
+ss_cold).

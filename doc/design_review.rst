@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second review of the plan and the
-specification followed. Each row below is a case that held, its severity, the fix or the reason
-for none, and the run that covers it with its figure at typ. Every figure comes from the schematic,
-simulated by the named bench under ``signoff sim signoff/logsense.toml BENCH --corner typ`` unless
-the row says otherwise.
+The plan was reviewed before any circuit was drawn, a second review of the plan and the
+specification followed, and the landed first cut was reviewed as netlists and benches (rows F1 to
+F5). Each row below is a case that held, its severity, the fix or the reason for none, and the run
+that covers it with its figure at typ. Rows R1 to S5 give figures from the schematic, simulated by
+the named bench under ``signoff sim signoff/logsense.toml BENCH --corner typ`` unless the row says
+otherwise. Rows F1 to F5 give figures from ``signoff run signoff/logsense.toml``, with logsense_pr
+and logsense_bias simulated from their extracted layouts and the buffer from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +86,11 @@ the row says otherwise.
      - Slope, deviation and both bandwidth rows are specified on extracted transistors, but every row
        is judged on the schematic in the configuration of kind models.
      - Hides a faulty layout
-     - Kind analog configurations for logsense_pr and logsense_bias, with transfer and bandwidth on
-       their extracted netlists, follow the layouts.
-     - Not built yet, listed in signoff/pending
+     - logsense_pr and logsense_bias are drawn, and every bench of signoff/logsense.toml simulates
+       their extractions. signoff/logsense_pr.toml holds bandwidth_fast and signoff/logsense_bias.toml
+       holds bias_start_up on the extracted cell, each with DRC and LVS.
+     - ``signoff run signoff/logsense_pr.toml``: bandwidth 210.0 kHz at typ, 170.1 kHz at ss_hot.
+       ``signoff run signoff/logsense_bias.toml``: start-up 1.41 us at typ, 1.93 us at ss_cold
    * - S4
      - bias_en fell on the clock edge at which a synchronous ADC first sees valid, so the ADC would
        sample a collapsing output.
@@ -100,3 +104,41 @@ the row says otherwise.
      - Blocks photoreceptor_stability
      - logsense_pr has a mode input, driven by the same kit buffer as the bias generator's.
      - stability, both modes, as R2
+   * - F1
+     - The offset row ran its 30 samples at typ only, while the specification binds the worst corner.
+     - Hid a possible miss
+     - The locked row runs its samples at every corner. The bias generator's matched groups became
+       separate unit instances, since copies made with m= share one mismatch draw.
+     - offset: sigma 4.60 mV at typ, worst 4.75 mV at ss_cold
+   * - F2
+     - The stability bench rebuilt the channel with its own wire loads and had lost the loads on en
+       and mode, and one operating point at ss_cold converged only by the transient fallback.
+     - Judged a loop that does not ship
+     - logsense_blocks in circuits/logsense_afe.spice holds the block connections and wire loads,
+       with both feedback ports brought out. logsense_afe closes the loops and the stability bench
+       opens them. Each mode starts from its own operating point.
+     - stability: no fallback note at any corner, margins 65.3 and 85.4 degrees at typ, worst 64.3
+       and 84.7 degrees at ff_cold
+   * - F3
+     - Output noise at 10 nA is set by the reference path, not the amplifier, which the plan's
+       budget of 0.1 mV for vref and vmid missed.
+     - Wrong budget
+     - The noise bench writes each device's share and prints the shares by block. The budget in the
+       design notes follows those shares, and the layouts keep vref and vmid short and away from
+       logic.
+     - noise: 0.92 mV rms at typ with 65.7 % of the power from the bias generator, 0.98 mV rms at
+       ff_hot
+   * - F4
+     - iref moves 3.7 times over the corners and with it the untrimmed output level, which no row
+       shows.
+     - Misleads the model and the datasheet
+     - transfer prints iref, taken as the photocurrent at which vlog crosses vmid, and the output
+       level at 1 nA at every corner.
+     - transfer: iref 9.7 nA and level 627 mV at typ, 5.7 nA and 579 mV at ss_cold, 21.5 nA and
+       658 mV at ff_hot (fast mode)
+   * - F5
+     - The feedback device must stay in weak inversion up to 1 uA, and no row showed it.
+     - Unguarded requirement
+     - A project row holds the inversion coefficient of Mfb at 1 uA below 0.1, from the fall of
+       gm n Ut / Id between 10 nA and 1 uA measured on vlog.
+     - transfer: feedback_inversion 0.014 at typ, worst 0.020 at ss_cold

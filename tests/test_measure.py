@@ -394,3 +394,74 @@ def test_settle_refuses_a_current_that_never_started(tmp_path):
     assert_fails(run_script(command + ["--band", "0.001"], tmp_path), "exactly one")
     command[command.index("--fraction"):command.index("--fraction") + 2] = []
     assert_fails(run_script(command, tmp_path), "exactly one")
+
+
+# noise shares
+
+GROUPS = ["--group", "photoreceptor=xafe.xblocks.xphotoreceptor", "--group", "bias=xafe.xblocks.xbias"]
+
+
+def write_totals(path, total, devices):
+    """Same layout as ngspice's 'print all' of the noise2 plot, per-source lines included."""
+    lines = [f"inoise_total = {total / 100:.10e}", f"onoise_total = {total:.10e}"]
+    for device, value in devices:
+        lines.append(f"onoise_total_{device} = {value:.10e}")
+        lines.append(f"onoise_total_{device}_flicker = 0.0000000000e+00")
+        lines.append(f"onoise_total_{device}_flicker = {value / 10:.10e}")
+        lines.append(f"onoise_total_{device}_body thermal noise = {value / 2:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def shares_of(completed):
+    return {name: value for name, value in figures(completed)}
+
+
+@pytest.mark.parametrize("replica, core", [(3e-4, 4e-4), (4e-4, 3e-4)])
+def test_shares_are_of_noise_power_in_either_order(tmp_path, replica, core):
+    write_totals(tmp_path / "totals.txt", 5e-4, [
+        ("n.xafe.xblocks.xphotoreceptor.xreplica.nsg13_lv_nmos", replica),
+        ("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", core)])
+    result = shares_of(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS], tmp_path))
+    assert result["noise_share_photoreceptor_pct"] == pytest.approx(100 * (replica / 5e-4) ** 2, rel=1e-4)
+    assert result["noise_share_bias_pct"] == pytest.approx(100 * (core / 5e-4) ** 2, rel=1e-4)
+    assert result["noise_share_other_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_shares_match_whole_path_components_and_list_devices(tmp_path):
+    write_totals(tmp_path / "totals.txt", 5e-4, [
+        ("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", 3e-4),
+        ("r.xafe.xblocks.xbias_extra.xr1.nr1", 4e-4)])
+    result = shares_of(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS,
+                                   "--devices", "devices.txt"], tmp_path))
+    assert result["noise_share_bias_pct"] == pytest.approx(36, rel=1e-4)
+    assert result["noise_share_other_pct"] == pytest.approx(64, rel=1e-4)
+    listing = (tmp_path / "devices.txt").read_text().split()
+    assert listing == ["xafe.xblocks.xbias_extra.xr1", "64.000", "xafe.xblocks.xbias.xm1", "36.000"]
+
+
+def test_shares_refuse_devices_that_miss_the_total(tmp_path):
+    write_totals(tmp_path / "totals.txt", 1e-3, [("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", 5e-4)])
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS], tmp_path),
+                 "against a total")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no onoise_total vector"),
+    ("onoise_total = 1e-3\nonoise_total_n.xa.m1.nmos 1e-3\n", "not 'name = value'"),
+    ("onoise_total = 1e-3\nonoise_total_n.xa.m1.nmos = one\n", "unparsable field"),
+    ("onoise_total = 1e-3\nonoise_total_n.xa.m1.nmos = nan\n", "non-finite"),
+])
+def test_shares_refuse_garbled_listings(tmp_path, text, words):
+    (tmp_path / "totals.txt").write_text(text)
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS], tmp_path), words)
+
+
+def test_shares_refuse_a_missing_file_and_a_bad_group(tmp_path):
+    assert_fails(run_script(["shares", "absent.txt", "--name", "noise_share", *GROUPS], tmp_path),
+                 "cannot read")
+    write_totals(tmp_path / "totals.txt", 5e-4, [("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", 5e-4)])
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", "--group", "bias"], tmp_path),
+                 "not NAME=PREFIX")
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share"], tmp_path),
+                 "at least one --group")

@@ -1,0 +1,432 @@
+import pya
+
+try:
+    output
+except NameError:
+    output = "build/gds/logsense_pr.gds"
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("logsense_pr")
+
+POLY = layout.layer(5, 0)
+CONT = layout.layer(6, 0)
+NWELL = layout.layer(31, 0)
+METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0),
+         4: layout.layer(50, 0), 5: layout.layer(67, 0)}
+PIN = {1: layout.layer(8, 2), 2: layout.layer(10, 2), 3: layout.layer(30, 2)}
+TEXT = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
+TOPMETAL = layout.layer(126, 0)
+VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0), 3: layout.layer(49, 0), 4: layout.layer(66, 0)}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(level, x1, y1, x2, y2, width=0.3):
+    # straight run between two centre points
+    half = width / 2
+    if y1 == y2:
+        box(METAL[level], min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    else:
+        box(METAL[level], x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def via(level, x, y):
+    # one cut, 0.4 um landings above and below
+    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(METAL[level + 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def stack(low, high, x, y):
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def poly_contact(x, y):
+    # poly landing, contact and Metal1 pad
+    box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(METAL[1], x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def device(name, params, x, y, rotation=0):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+    return cell
+
+
+def port(name, level, x1, y1, x2, y2):
+    box(METAL[level], x1, y1, x2, y2)
+    box(PIN[level], x1, y1, x2, y2)
+    top.shapes(TEXT[level]).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def substrate_tie(x1, y1, x2, y2):
+    # ptap1 strip, turned to its long side
+    width, length = x2 - x1, y2 - y1
+    if width <= length:
+        device("ptap1", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x1, y1)
+    else:
+        device("ptap1", {"w": f"{length:.3f}u", "l": f"{width:.3f}u"}, x2, y1, 90)
+
+
+def well_tie(x1, y1, x2, y2):
+    # ntap1 strip, 1 um across for NBL.a
+    width, length = x2 - x1, y2 - y1
+    if width <= length:
+        device("ntap1", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x1, y1)
+    else:
+        device("ntap1", {"w": f"{length:.3f}u", "l": f"{width:.3f}u"}, x2, y1, 90)
+
+
+def substrate_ring(left, bottom, right, upper):
+    # The strips stop short of each other at the corners, where butted pSD would break pSD.b,
+    # and Metal1 joins them so that no tie reaches vss through the substrate alone.
+    substrate_tie(left, bottom, left + 0.5, upper)
+    substrate_tie(right - 0.5, bottom, right, upper)
+    substrate_tie(left + 0.95, bottom, right - 0.95, bottom + 0.5)
+    substrate_tie(left + 0.95, upper - 0.5, right - 0.95, upper)
+    for x in (left + 0.25, right - 0.25):
+        box(METAL[1], x - 0.08, bottom + 0.17, x + 0.08, upper - 0.17)
+    for y in (bottom + 0.25, upper - 0.25):
+        box(METAL[1], left + 0.17, y - 0.08, right - 0.17, y + 0.08)
+
+
+def well_ring(left, bottom, right, upper):
+    # ntap1 strips 1 um wide, joined the same way
+    well_tie(left, bottom, left + 1.0, upper)
+    well_tie(right - 1.0, bottom, right, upper)
+    well_tie(left + 1.4, bottom, right - 1.4, bottom + 1.0)
+    well_tie(left + 1.4, upper - 1.0, right - 1.4, upper)
+    for x in (left + 0.5, right - 0.5):
+        box(METAL[1], x - 0.3, bottom + 0.2, x + 0.3, upper - 0.2)
+    for y in (bottom + 0.5, upper - 0.5):
+        box(METAL[1], left + 0.2, y - 0.3, right - 0.2, y + 0.3)
+
+
+# feedback capacitor CF, top plate on feedback
+device("cmim", {"w": "13u", "l": "13u"}, 0.6, 1.0)
+box(METAL[5], 14.2, 2.9, 15.6, 3.7)
+stack(2, 5, 15.2, 3.3)
+
+# Mfb (A) and Mref (B), A B B A in two-finger units, dummy at each end
+# Each unit has its source on the middle diffusion and its drains, vdda, on the shared outer ones.
+x1, y1 = 17.5, 2.6
+device("nmos", {"w": "2.9u", "l": "0.18u", "ng": "1"}, x1, y1)
+for unit in range(4):
+    device("nmos", {"w": "5.8u", "l": "0.18u", "ng": "2"}, x1 + 0.56 + 1.12 * unit, y1)
+device("nmos", {"w": "2.9u", "l": "0.18u", "ng": "1"}, x1 + 5.04, y1)
+
+# gate straps
+for left, right in ((0.34, 0.52), (0.90, 1.64), (2.02, 3.88), (4.26, 5.00), (5.38, 5.56)):
+    box(POLY, x1 + left, y1 + 3.0, x1 + right, y1 + 3.45)
+for x in (0.43, 1.27, 2.95, 4.63, 5.47):
+    poly_contact(x1 + x, y1 + 3.3)
+
+# feedback to the A gates
+wire(1, x1 + 1.27, y1 + 3.3, x1 + 1.27, y1 + 4.0, 0.32)
+wire(1, x1 + 4.63, y1 + 3.3, x1 + 4.63, y1 + 4.0, 0.32)
+wire(1, x1 + 1.27, y1 + 4.0, x1 + 4.63, y1 + 4.0)
+via(1, x1 + 1.27, y1 + 4.0)
+
+# vmid to the B gates
+via(1, x1 + 2.95, y1 + 3.3)
+wire(2, x1 + 2.95, y1 + 3.3, x1 + 2.95, y1 + 5.3)
+
+# vdda drains
+for strip in (0, 1, 3, 5, 7, 9, 10):
+    x = x1 + 0.15 + 0.56 * strip
+    box(METAL[1], x - 0.08, y1 - 1.0, x + 0.08, y1)
+box(METAL[1], x1 + 0.07, y1 - 1.3, x1 + 5.83, y1 - 0.9)
+
+# pd and vref sources
+for strip in (2, 8):
+    via(1, x1 + 0.15 + 0.56 * strip, y1 + 0.7)
+wire(2, 15.2, y1 + 0.7, x1 + 4.63, y1 + 0.7, 0.4)
+for strip in (4, 6):
+    via(1, x1 + 0.15 + 0.56 * strip, y1 + 2.2)
+wire(2, x1 + 2.39, y1 + 2.2, x1 + 8.4, y1 + 2.2, 0.4)
+
+# A dummy's gate goes to the net of its diffusions, so that LVS drops it as a shorted device.
+box(METAL[1], x1 + 0.07, y1 + 2.9, x1 + 0.23, y1 + 3.46)
+box(METAL[1], x1 + 0.07, y1 + 3.14, x1 + 0.59, y1 + 3.46)
+box(METAL[1], x1 + 5.67, y1 + 2.9, x1 + 5.83, y1 + 3.46)
+box(METAL[1], x1 + 5.31, y1 + 3.14, x1 + 5.83, y1 + 3.46)
+
+substrate_ring(x1 - 1.6, y1 - 2.2, x1 + 7.5, y1 + 4.9)
+
+# feedback to the CF top plate
+wire(2, 15.3, y1 + 4.0, x1 + 1.27, y1 + 4.0)
+device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, 15.3, y1 + 4.0)
+box(TOPMETAL, 13.0, y1 + 3.18, 16.12, y1 + 4.82)
+port("feedback", 2, 17.0, y1 + 3.85, 17.6, y1 + 4.15)
+
+# vmid port
+wire(2, 17.0, y1 + 5.3, x1 + 2.95, y1 + 5.3)
+port("vmid", 2, 17.0, y1 + 5.15, 17.6, y1 + 5.45)
+
+# input pair, Xinverting (A) and Xnoninverting (B), A B B A with a dummy at each end
+x2, y2 = 17.5, 11.6
+for finger in range(6):
+    device("pmos", {"w": "4u", "l": "0.5u", "ng": "1"}, x2 + 0.88 * finger, y2)
+
+# pd gates above, dummies on first
+for finger in (0, 1, 4, 5):
+    box(POLY, x2 + 0.34 + 0.88 * finger, y2 + 4.0, x2 + 0.84 + 0.88 * finger, y2 + 4.6)
+    poly_contact(x2 + 0.59 + 0.88 * finger, y2 + 4.45)
+wire(1, x2 + 1.47, y2 + 4.45, x2 + 1.47, y2 + 5.0, 0.32)
+wire(1, x2 + 4.11, y2 + 4.45, x2 + 4.11, y2 + 5.0, 0.32)
+wire(1, x2 + 1.47, y2 + 5.0, x2 + 4.11, y2 + 5.0)
+via(1, x2 + 2.79, y2 + 5.0)
+wire(2, 16.6, y2 + 5.0, x2 + 2.79, y2 + 5.0)
+box(METAL[1], x2 + 0.07, y2 + 4.0, x2 + 0.23, y2 + 4.61)
+box(METAL[1], x2 + 0.07, y2 + 4.29, x2 + 0.75, y2 + 4.61)
+box(METAL[1], x2 + 5.35, y2 + 4.0, x2 + 5.51, y2 + 4.61)
+box(METAL[1], x2 + 4.83, y2 + 4.29, x2 + 5.51, y2 + 4.61)
+
+# pd from the Mfb sources to CF and the pair
+via(2, 16.6, y1 + 0.7)
+via(2, 16.6, y2 + 5.0)
+wire(3, 16.6, y1 + 0.7, 16.6, y2 + 5.0)
+port("pd", 3, 16.45, 9.0, 16.75, 10.0)
+
+# vref gates below, from the Mref sources
+box(POLY, x2 + 2.10, y2 - 0.62, x2 + 3.48, y2 - 0.18)
+poly_contact(x2 + 2.79, y2 - 0.42)
+via(1, x2 + 2.79, y2 - 0.42)
+wire(2, x2 + 2.79, y2 - 0.42, x2 + 2.79, y1 + 6.0)
+wire(2, x2 + 2.79, y1 + 6.0, x1 + 8.4, y1 + 6.0)
+via(2, x1 + 8.4, y1 + 2.2)
+via(2, x1 + 8.4, y1 + 6.0)
+wire(3, x1 + 8.4, y1 + 2.2, x1 + 8.4, y1 + 6.0)
+port("vref", 3, x1 + 8.25, y1 + 3.6, x1 + 8.55, y1 + 4.6)
+
+# first, stage1 and tail
+for strip in (0, 1, 5, 6):
+    via(1, x2 + 0.15 + 0.88 * strip, y2 + 0.6)
+wire(2, x2 + 0.15, y2 + 0.6, x2 + 10.0, y2 + 0.6, 0.4)
+via(1, x2 + 2.79, y2 + 2.0)
+wire(2, x2 + 2.79, y2 + 2.0, x2 + 10.0, y2 + 2.0, 0.4)
+for strip in (2, 4):
+    via(1, x2 + 0.15 + 0.88 * strip, y2 + 3.4)
+wire(2, x2 + 1.91, y2 + 3.4, x2 + 10.0, y2 + 3.4, 0.4)
+via(1, x2 + 7.3, y2 + 3.4)
+
+# tail well
+# Its ties keep 3.2 um of substrate to the vdda well's (NBL.c), since ntap1 draws nBuLay.
+well_ring(x2 - 2.2, y2 - 2.2, x2 + 7.8, y2 + 6.6)
+box(NWELL, x2 - 2.5, y2 - 2.5, x2 + 8.1, y2 + 6.9)
+
+# enable inverter, vref hold switch and bias switch
+# The inverter sits beside the hold switch so that en_b stays a short Metal1 run, away from vref.
+ex, ey = 28.5, 5.5
+device("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, ex, ey - 2.5)
+device("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex + 1.5, ey - 2.5)
+device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex, ey)
+device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex - 1.3, ey)
+box(POLY, ex + 0.34, ey - 1.5, ex + 0.47, ey)
+box(POLY, ex + 0.34, ey - 0.9, ex + 0.86, ey - 0.6)
+poly_contact(ex + 0.71, ey - 0.75)
+box(POLY, ex + 1.84, ey - 1.82, ex + 1.97, ey - 0.75)
+poly_contact(ex + 1.905, ey - 0.9)
+wire(1, ex + 0.71, ey - 0.8, ex + 3.1, ey - 0.8, 0.3)
+via(1, ex + 3.1, ey - 0.8)
+wire(2, ex + 3.1, ey - 0.8, ex + 3.1, 0.3)
+port("en", 2, ex + 2.95, 0.3, ex + 3.25, 1.0)
+wire(1, ex + 0.15, ey - 1.5, ex + 0.15, ey + 0.25, 0.16)
+box(POLY, ex - 0.96, ey - 0.65, ex - 0.83, ey)
+poly_contact(ex - 0.9, ey - 0.5)
+wire(1, ex - 0.9, ey - 0.5, ex + 0.15, ey - 0.5, 0.3)
+via(1, ex - 1.15, ey + 0.25)
+wire(2, x1 + 8.4, ey + 0.25, ex - 1.15, ey + 0.25, 0.4)
+via(2, x1 + 8.4, ey + 0.25)
+substrate_tie(ex - 1.5, ey + 1.2, ex + 1.0, ey + 1.7)
+wire(1, ex - 0.64, ey + 0.25, ex - 0.64, ey + 1.45, 0.16)
+wire(1, ex + 0.66, ey + 0.25, ex + 0.66, ey + 1.45, 0.16)
+well_tie(ex - 0.6, ey - 4.3, ex + 2.6, ey - 3.3)
+wire(1, ex + 0.66, ey - 3.5, ex + 0.66, ey - 2.0, 0.16)
+wire(1, ex + 2.16, ey - 3.5, ex + 2.16, ey - 2.25, 0.16)
+box(NWELL, ex - 0.9, ey - 4.6, ex + 2.9, ey - 1.2)
+via(1, ex + 1.65, ey - 2.25)
+wire(2, 28.0, ey - 2.25, ex + 1.65, ey - 2.25, 0.4)
+via(2, 28.0, ey - 2.25)
+
+# NMOS mirror, Xmirror_diode (A) and Xmirror_out (B), A B B A in 1 um fingers
+x4, y4 = 30.0, 13.1
+for finger in range(6):
+    device("nmos", {"w": "1u", "l": "1u", "ng": "1"}, x4 + 1.38 * finger, y4)
+box(POLY, x4 + 1.72, y4 + 1.1, x4 + 6.86, y4 + 1.56)
+poly_contact(x4 + 4.29, y4 + 1.4)
+wire(1, x4 + 4.29, y4 + 1.4, x4 + 4.29, y4 + 2.1, 0.32)
+wire(1, x4 + 0.15, y4 + 2.1, x4 + 8.43, y4 + 2.1)
+for strip in (0, 1, 5, 6):
+    x = x4 + 0.15 + 1.38 * strip
+    box(METAL[1], x - 0.08, y4 + 1.0, x + 0.08, y4 + 2.1)
+for strip in (2, 4):
+    x = x4 + 0.15 + 1.38 * strip
+    box(METAL[1], x - 0.08, y4 - 1.75, x + 0.08, y4)
+for finger in (0, 5):
+    x = x4 + 0.84 + 1.38 * finger
+    box(POLY, x - 0.5, y4 - 0.6, x + 0.5, y4 - 0.18)
+    poly_contact(x, y4 - 0.45)
+box(METAL[1], x4 + 0.07, y4 - 1.1, x4 + 0.23, y4)
+box(METAL[1], x4 - 0.05, y2 + 0.4, x4 + 1.0, y4 - 0.29)
+box(METAL[1], x4 + 8.35, y4 - 0.61, x4 + 8.51, y4)
+box(METAL[1], x4 + 7.58, y4 - 0.61, x4 + 8.51, y4 - 0.29)
+via(1, x4 + 0.15, y2 + 0.6)
+wire(2, x2 + 10.0, y2 + 0.6, x4 + 0.15, y2 + 0.6, 0.4)
+via(1, x4 + 4.29, y4 + 0.5)
+wire(2, x2 + 10.0, y2 + 2.0, x4 + 4.29, y2 + 2.0, 0.4)
+
+# output driver in 1 um fingers, gates from below
+xd = 39.6
+device("nmos", {"w": "4u", "l": "1u", "ng": "4"}, xd, y4)
+box(POLY, xd + 0.34, y4 - 0.65, xd + 5.08, y4 - 0.18)
+poly_contact(xd + 1.53, y4 - 0.42)
+via(1, xd + 1.53, y4 - 0.42)
+wire(2, x4 + 4.29, y4 + 0.5, x4 + 4.29, y4 - 0.42, 0.4)
+wire(2, x4 + 4.29, y4 - 0.42, 49.2, y4 - 0.42, 0.4)
+for strip in (0, 2, 4):
+    x = xd + 0.15 + 1.38 * strip
+    box(METAL[1], x - 0.08, y4 - 1.75, x + 0.08, y4)
+for strip in (1, 3):
+    via(1, xd + 0.15 + 1.38 * strip, y4 + 0.5)
+wire(2, xd + 1.53, y4 + 0.5, 47.5, y4 + 0.5, 0.4)
+
+substrate_ring(x4 - 1.5, y4 - 2.0, 46.9, y4 + 2.9)
+
+# PMOS mirror, Xload Xbias Xtail Xload in two-finger units, 4 um fingers
+x5, y5 = 17.5, 24.1
+for finger in range(10):
+    device("pmos", {"w": "4u", "l": "2u", "ng": "1"}, x5 + 2.38 * finger, y5)
+box(POLY, x5 + 2.72, y5 + 4.1, x5 + 21.38, y5 + 4.55)
+poly_contact(x5 + 9.67, y5 + 4.35)
+box(METAL[1], x5 + 9.59, y5 + 4.0, x5 + 9.75, y5 + 4.35)
+for finger in (0, 9):
+    x = x5 + 1.34 + 2.38 * finger
+    box(POLY, x - 1.0, y5 + 4.0, x + 1.0, y5 + 4.55)
+    poly_contact(x, y5 + 4.35)
+    wire(1, x, y5 + 4.35, x, y5 + 5.6, 0.32)
+for strip in (0, 1, 3, 5, 7, 9, 10):
+    x = x5 + 0.15 + 2.38 * strip
+    box(METAL[1], x - 0.08, y5 - 1.5, x + 0.08, y5)
+for strip in (2, 8):
+    via(1, x5 + 0.15 + 2.38 * strip, y5 + 1.0)
+wire(2, x5 + 4.91, y5 + 1.0, 47.5, y5 + 1.0, 0.4)
+via(1, x5 + 14.43, y5 + 3.0)
+wire(2, 26.5, y5 + 3.0, x5 + 14.43, y5 + 3.0, 0.4)
+via(2, 26.5, y5 + 3.0)
+via(2, 26.5, y2 + 3.4)
+wire(3, 26.5, y2 + 3.4, 26.5, y5 + 3.0)
+
+# ib_pr down to the bias switch
+via(1, x5 + 9.67, y5 + 4.35)
+wire(2, x5 + 9.67, y5 + 4.35, 28.0, y5 + 4.35)
+via(2, 28.0, y5 + 4.35)
+wire(3, 28.0, ey - 2.25, 28.0, y5 + 4.35)
+port("ib_pr", 3, 27.85, 19.0, 28.15, 20.0)
+
+# vdda well, PMOS mirror and ready inverter
+well_ring(x5 - 2.2, y5 - 2.0, 48.0, y5 + 6.3)
+box(NWELL, x5 - 2.5, y5 - 2.3, 48.3, y5 + 6.6)
+box(NWELL, 42.5, 19.9, 48.3, y5 - 2.0)
+
+# ready inverter and vlog hold switch
+rx, ry = 43.5, 18.1
+device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, rx, ry)
+device("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, rx, ry + 2.5)
+device("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, rx + 1.3, ry)
+box(POLY, rx + 0.34, ry + 0.5, rx + 0.47, ry + 2.5)
+box(POLY, rx - 0.05, ry + 1.1, rx + 0.47, ry + 1.4)
+poly_contact(rx + 0.1, ry + 1.25)
+wire(1, rx + 0.66, ry + 0.5, rx + 0.66, ry + 2.5, 0.16)
+box(POLY, rx + 1.64, ry + 1.0, rx + 1.77, ry + 1.6)
+poly_contact(rx + 1.705, ry + 1.6)
+wire(1, rx + 0.66, ry + 1.9, rx + 1.705, ry + 1.9, 0.3)
+wire(1, rx + 1.705, ry + 1.6, rx + 1.705, ry + 1.9, 0.32)
+wire(1, rx + 0.15, ry, rx + 0.15, y4 + 2.65, 0.16)
+wire(1, rx + 1.96, ry, rx + 1.96, y4 + 2.65, 0.16)
+wire(1, rx + 0.15, ry + 3.5, rx + 0.15, y5 - 1.5, 0.16)
+via(1, rx + 1.45, ry + 0.5)
+wire(2, rx + 1.45, ry + 0.5, 47.5, ry + 0.5, 0.4)
+via(1, rx + 0.1, ry + 1.25)
+wire(2, rx + 0.1, ry + 1.25, rx - 0.6, ry + 1.25)
+via(2, rx - 0.6, ry + 1.25)
+wire(3, rx - 0.6, ry + 1.25, rx - 0.6, y5 + 7.0)
+port("ready", 3, rx - 0.75, y5 + 6.5, rx - 0.45, y5 + 7.0)
+
+# vlog riser
+for y in (y4 + 0.5, ry + 0.5, y5 + 1.0):
+    via(2, 47.5, y)
+wire(3, 47.5, y4 + 0.5, 47.5, y5 + 1.0)
+port("vlog", 3, 47.35, 21.0, 47.65, 22.0)
+
+# nulling resistors, 20 um segments
+# From the left: Xnulling_fast_3 to _1, then Xnulling_10 to _1, joined head to head.
+xr, yr = 50.0, 2.0
+for segment in range(13):
+    device("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}, xr + 0.8 * segment, yr)
+bottom, upper = yr - 0.28, yr + 20.28
+for left in (0, 4, 6, 8, 10):
+    box(METAL[1], xr + 0.8 * left + 0.02, upper - 0.13, xr + 0.8 * left + 1.28, upper + 0.13)
+for left in (1, 3, 5, 7, 9, 11):
+    box(METAL[1], xr + 0.8 * left + 0.02, bottom - 0.13, xr + 0.8 * left + 1.28, bottom + 0.13)
+
+# zero to the Miller bottom plate
+for segment in (2, 12):
+    stack(1, 3, xr + 0.8 * segment + 0.25, upper)
+wire(3, xr + 1.85, upper, 63.4, upper)
+stack(3, 5, 63.4, upper)
+box(METAL[5], 63.2, upper - 0.4, 64.2, upper + 0.4)
+
+# stage1 to Xnulling_10
+wire(1, xr + 2.65, upper, xr + 2.65, upper + 0.72, 0.26)
+wire(1, 49.2, upper + 0.72, xr + 2.65, upper + 0.72)
+stack(1, 3, 49.2, upper + 0.72)
+via(2, 49.2, y4 - 0.42)
+wire(3, 49.2, y4 - 0.42, 49.2, upper + 0.72)
+
+# Miller capacitor, top plate on vlog
+device("cmim", {"w": "25u", "l": "25u"}, 64.8, 0.6)
+wire(2, 47.5, y5 + 1.0, 61.8, y5 + 1.0, 0.4)
+wire(2, 61.8, y5 + 1.0, 61.8, 24.22, 0.4)
+device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, 61.8, 24.22)
+box(TOPMETAL, 60.98, 23.4, 66.0, 25.04)
+
+# mode switch
+device("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 47.8, 2.5)
+wire(1, 48.46, 2.5, 48.46, bottom, 0.16)
+wire(1, 48.46, bottom, xr + 0.25, bottom, 0.26)
+box(POLY, 48.14, 3.68, 48.27, 4.15)
+box(POLY, 48.14, 3.85, 48.85, 4.15)
+poly_contact(48.7, 4.0)
+via(1, 48.7, 4.0)
+wire(2, 47.3, 4.0, 48.7, 4.0)
+wire(2, 47.3, 4.0, 47.3, 0.3)
+port("mode", 2, 47.15, 0.3, 47.45, 1.0)
+wire(1, 47.95, 3.5, 47.95, 5.0, 0.16)
+wire(1, 47.95, 5.0, 49.2, 5.0)
+stack(1, 3, 49.2, 5.0)
+wire(3, 49.2, 5.0, 49.2, y4 - 0.42)
+
+# vss between the rings
+wire(1, x1 + 7.25, 7.1, ex - 1.3, 7.1, 0.6)
+wire(1, 29.2, 6.95, 29.2, y4 - 1.75)
+wire(1, x4 - 1.25, y4 - 1.75, 29.6, y4 - 1.75)
+port("vss", 1, x1 + 1.0, y1 - 2.1, x1 + 2.0, y1 - 1.8)
+
+# vdda from the Mfb drains to the enable and mirror wells
+via(1, x1 + 5.5, y1 - 1.1)
+wire(2, x1 + 5.5, y1 - 1.1, ex + 2.3, y1 - 1.1, 0.4)
+via(1, ex + 2.3, y1 - 1.1)
+via(2, ex + 2.3, y1 - 1.1)
+wire(3, ex + 2.3, y1 - 1.1, 32.5, y1 - 1.1)
+wire(3, 32.5, y1 - 1.1, 32.5, y5 - 1.5)
+stack(1, 3, 32.5, y5 - 1.5)
+port("vdda", 3, 32.35, 8.0, 32.65, 9.0)
+
+layout.write(output)

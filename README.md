@@ -25,34 +25,59 @@ sequencer that powers the channel ahead of each sample complete the channel.
 
 ## Results
 
-Every figure below is the worst over the five locked corners (typ, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row names one corner, and comes from the schematic with junction areas and
-estimated wire loads, simulated by the named bench of `signoff run signoff/logsense.toml`. No
-layout is drawn yet, so no figure comes from an extracted netlist.
+We sign off the channel with the photoreceptor and its bias generator drawn. Every bench of
+`signoff run signoff/logsense.toml` simulates logsense_pr and logsense_bias from their extracted
+layouts (capacitance only) and the buffer from its schematic with junction areas, with the
+estimated wire loads between the blocks, since the top is not drawn. Each figure is the worst over
+the five locked corners (typ, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names one corner.
+signoff's own table for this configuration labels its rows "on the schematic", although its run
+folders show the extracted netlists in every deck. The two drawn cells also have their own
+sign-off, which adds DRC and LVS.
 
-| Specification row | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| Log slope, 100 pA to 1 uA, each mode | 55 to 115 mV/decade | 64.7 to 87.5 mV/decade | ss_cold, ff_hot | transfer |
-| Deviation from the straight line | 15 mV | 3.2 mV | ff_hot | transfer |
-| Output noise, 1 Hz to 1 MHz, 10 nA, fast | 1.5 mV rms | 0.99 mV rms | ff_hot | noise |
-| Bandwidth at 10 nA, fast mode | 100 kHz or more | 171 kHz | ss_hot | bandwidth |
-| Bandwidth at 10 nA, low-power mode | 10 kHz or more | 89.6 kHz | ss_hot | bandwidth |
-| Output offset sigma at 1 nA, 30 samples | 10 mV | 6.8 mV | typ | offset |
-| Wake-up to 5 mV, fast mode, 10 nA | 20 us | 5.4 us | ss_cold | wake_up |
-| Supply current, fast mode | 20 uA | 8.3 uA | typ | supply |
-| Supply current, low-power mode | 2 uA | 1.27 uA | typ | supply |
-| Photoreceptor phase margin, 1 nA to 1 uA, both modes | 45 degrees or more | 64.1 degrees | ff_hot | stability |
-| Buffer phase margin, 2 pF, both modes | 45 degrees or more | 84.6 degrees | ff_cold | stability |
-| Bias start-up to 5 % of the final current | 5 us | 1.37 us | ss_cold | start_up |
-| Sample at valid against the settled output, two wake-ups | 5 mV | 0 mV | every corner | channel |
-| Five samples at valid against their straight-line fit | 15 mV | 0.23 mV | typ | channel_sweep |
-| Unknown outputs after reset, Icarus | 0 | 0 | one run | logic |
-| Model against transistors at 1 nA | 5 mV | not built yet | | model |
-| Sequencer bench around the model, setup and hold slack, routing | | not built yet | | logic, flow |
+| Specification row | Limit | Worst figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| Log slope, 100 pA to 1 uA, each mode | 55 to 115 mV/decade | 64.6 to 87.5 mV/decade | ss_cold, ff_hot | extracted | logsense, transfer |
+| Deviation from the straight line | 15 mV | 2.8 mV | ff_hot | extracted | logsense, transfer |
+| Output noise, 1 Hz to 1 MHz, 10 nA, fast | 1.5 mV rms | 0.98 mV rms | ff_hot | extracted | logsense, noise |
+| Bandwidth at 10 nA, fast mode | 100 kHz or more | 170 kHz | ss_hot | extracted | logsense and logsense_pr, bandwidth |
+| Bandwidth at 10 nA, low-power mode | 10 kHz or more | 89.9 kHz | ss_hot | extracted | logsense, bandwidth |
+| Output offset sigma at 1 nA, 30 samples a corner | 10 mV | 4.75 mV | ss_cold | extracted | logsense, offset |
+| Wake-up to 5 mV, fast mode, 10 nA | 20 us | 4.7 us | ss_cold | extracted | logsense, wake_up |
+| Supply current, fast mode | 20 uA | 8.38 uA | typ | extracted | logsense, supply |
+| Supply current, low-power mode | 2 uA | 1.29 uA | typ | extracted | logsense, supply |
+| Photoreceptor phase margin, 1 nA to 1 uA, both modes | 45 degrees or more | 64.3 degrees | ff_cold | extracted | logsense, stability |
+| Buffer phase margin, 2 pF, both modes | 45 degrees or more | 84.7 degrees | ff_cold | extracted | logsense, stability |
+| Bias start-up to 5 % of the final current | 5 us | 1.93 us | ss_cold | extracted | logsense and logsense_bias, start_up |
+| Sample at valid against the settled output, two wake-ups | 5 mV | 0 mV | every corner | extracted | logsense, channel |
+| Five samples at valid against their straight-line fit | 15 mV | 0.27 mV | typ | extracted | logsense, channel_sweep |
+| Unknown outputs after reset, Icarus | 0 | 0 | one run | RTL | logsense, logic |
+| Model against transistors at 1 nA | 5 mV | not built yet | | | model |
+| Sequencer bench around the model, setup and hold slack, routing | | not built yet | | | logic, flow |
 
 The project adds rows of its own to the same configuration. Every transistor that sets an operating
-window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both modes. The smallest margin
-is 62.5 mV, on the buffer tail at ss_hot (transfer).
+window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both modes, and the smallest
+margin is 63.2 mV, on the buffer tail at ss_hot. The feedback device stays in weak inversion at
+1 uA, with an inversion coefficient of 0.020 or less (0.1 is the row's bound). Both come from the
+transfer bench.
+
+At typ, for example, iref is 9.7 nA, the output sits at 627 mV at 1 nA and rises by 74.6 mV a
+decade, and the noise at 10 nA is 0.92 mV rms, two thirds of its power from the bias generator's
+reference path.
+
+## Layout
+
+| Cell | Size | Matching |
+|---|---|---|
+| logsense_pr | 90.4 um by 31.3 um | Mfb and Mref interdigitated with dummies, the input pair in common centroid in its own well, mirrors interdigitated, a tie ring around each group |
+| logsense_bias | 95.2 um by 77.4 um | the 18-unit core pair in common centroid, PMOS mirrors interdigitated, the core resistor and the 50 vmid segments in one array of 55 rhigh bars with a dummy at each end |
+
+![logsense_pr layout](doc/logsense_pr_layout.png)
+
+![logsense_bias layout](doc/logsense_bias_layout.png)
+
+Each cell is drawn by one klayout.db script in layout/, which places the kit's PCells and draws
+its wires at explicit coordinates. `make layout` writes build/gds/CELL.gds, and `make pictures`
+remakes the two pictures in doc/ from it with layout/picture.py.
 
 ## Ports
 
@@ -72,8 +97,11 @@ read a supply step from 1.08 V to 1.32 V as about 1.7 decades of light. The tran
 the level at iref divided by vdda at every corner.
 
 Inside the channel, logsense_pr also has a feedback port (the gate of the feedback device and the
-top of the feedback capacitor) and logsense_buf a feedback port (its inverting input). The analog
-top ties each to its output, and the stability bench opens the loops there.
+top of the feedback capacitor) and logsense_buf a feedback port (its inverting input). The blocks,
+their connections and the wire loads sit in one subcircuit, logsense_blocks, which brings both
+feedback ports out. The analog top ties each to its output, and the stability bench opens the loops
+there, so both judge the same channel. The drawn photoreceptor keeps feedback and vlog as separate
+labelled ports for the same reason.
 
 ## Sequencing
 
@@ -87,8 +115,8 @@ while the mode changes, so the mode never changes while the channel is biased.
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation
-library, Icarus Verilog, Yosys with read_slang, Python 3 with pytest, and `signoff`, the project's
-sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+library, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest, and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending, which holds each row not yet met and each
 part not built yet.
 
@@ -108,9 +136,10 @@ the result in runs/skewed_transfer.txt. `.ci/run` installs what the tests use an
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and the analog top logsense_afe |
+| circuits | one SPICE subcircuit a block, and the analog top logsense_afe with its blocks and wire loads |
+| layout | one klayout.db script a drawn cell, and the picture script |
 | benches | one ngspice deck a bench, the photodiode and pin-driver models, the sequencer's co-simulation wrapper, and the measurement script |
 | rtl | the sequencer and its d_cosim shell |
-| signoff | the configuration, the copied locked limits and the pending list |
+| signoff | the configurations of the channel and of each drawn cell, the copied locked limits and the pending list |
 | tests | unit tests, Icarus testbenches, planted faults and project-written cases |
 | doc | design review and design notes |
