@@ -41,20 +41,22 @@ Xphotodiode_settled pd_settled 0 photodiode
 Iphoto_settled pd_settled 0 10n
 
 .control
-save vout vout_settled valid bias_en
+save vout vout_settled valid bias_en vddd
 tran 10n 90u 0 20n
 
 * The ADC registers valid one clock after it rises and samples in the clock after that, so the sample
 * is taken at the end of that window, 1.9 us after valid rises.
-meas tran valid_first when v(valid)=0.6 rise=1
-meas tran valid_second when v(valid)=0.6 rise=2
+meas tran logic_supply find v(vddd) at=1u
+let half_supply = logic_supply / 2
+meas tran valid_first when v(valid)=$&half_supply rise=1
+meas tran valid_second when v(valid)=$&half_supply rise=2
 let sample_time = valid_first + 1.9u
 meas tran sample_first find v(vout) at=$&sample_time
 meas tran settled_first find v(vout_settled) at=$&sample_time
 let sample_time = valid_second + 1.9u
 meas tran sample_second find v(vout) at=$&sample_time
 meas tran settled_second find v(vout_settled) at=$&sample_time
-meas tran bias_off_first when v(bias_en)=0.6 fall=1
+meas tran bias_off_first when v(bias_en)=$&half_supply fall=1
 let sample_error_mv = abs(sample_first - settled_first) * 1000
 print sample_error_mv
 let sample_error_mv = abs(sample_second - settled_second) * 1000

@@ -55,11 +55,13 @@ Iphoto5 pd5 0 1u
 .control
 set wr_singlescale
 set wr_vecnames
-save vout1 vout2 vout3 vout4 vout5 valid
+save vout1 vout2 vout3 vout4 vout5 valid vddd
 tran 20n 310u 0 50n
 
 * sample at the end of the ADC's window, 1.9 us after valid rises
-meas tran valid_rise when v(valid)=0.6 rise=1
+meas tran logic_supply find v(vddd) at=1u
+let half_supply = logic_supply / 2
+meas tran valid_rise when v(valid)=$&half_supply rise=1
 let sample_time = valid_rise + 1.9u
 meas tran sample1 find v(vout1) at=$&sample_time
 meas tran sample2 find v(vout2) at=$&sample_time

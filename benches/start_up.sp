@@ -49,10 +49,12 @@ tran 5n 26u 0 10n
 
 * The event is the enable edge at 2 us, or the end of the supply ramp at 11 us. In the ramp cases ready
 * rises while the supply is still ramping, so their ready time is negative.
-meas tran ready_fast_time when v(ready_fast)=0.6 rise=1
-meas tran ready_low_time when v(ready_low)=0.6 rise=1
-meas tran ready_ramp_fast_time when v(ready_ramp_fast)=0.6 rise=1
-meas tran ready_ramp_low_time when v(ready_ramp_low)=0.6 rise=1
+meas tran final_supply find v(steady) at=1u
+let half_supply = final_supply / 2
+meas tran ready_fast_time when v(ready_fast)=$&half_supply rise=1
+meas tran ready_low_time when v(ready_low)=$&half_supply rise=1
+meas tran ready_ramp_fast_time when v(ready_ramp_fast)=$&half_supply rise=1
+meas tran ready_ramp_low_time when v(ready_ramp_low)=$&half_supply rise=1
 let ready_us = (ready_fast_time - 2u) / 1u
 print ready_us
 let ready_us = (ready_low_time - 2u) / 1u

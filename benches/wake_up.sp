@@ -25,11 +25,13 @@ Iphoto pd 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
-save vout pd xafe.xblocks.vref xafe.xblocks.vmid en
+save vout pd xafe.xblocks.vref xafe.xblocks.vmid en vddd
 tran 10n 50u 0 10n
 
 * enable time, the driver's output crossing half the supply
-meas tran enable_time when v(en)=0.6 rise=1
+meas tran logic_supply find v(vddd) at=1u
+let half_supply = logic_supply / 2
+meas tran enable_time when v(en)=$&half_supply rise=1
 meas tran vref_enable find v(xafe.xblocks.vref) at=enable_time
 let vref_at_enable_mv = vref_enable * 1000
 meas tran pd_final find v(pd) at=50u
