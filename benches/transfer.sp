@@ -29,16 +29,17 @@ Rtemperature temperature 0 1meg
 
 * operating-point copies of three amplifier devices
 * The drawn photoreceptor is simulated from its extraction, whose devices carry no schematic names.
-* Each copy has the size of its device in logsense_pr and sits at the voltages of that device's
-* nodes, so its Vds - Vdsat is the device's own. The copies draw from their own sources.
+* Each copy has the size and junctions of its device in logsense_pr and sits at the voltages of
+* that device's nodes, so its Vds - Vdsat is the device's own. The copies draw from their own
+* sources.
 Edriver_drain driver_drain 0 xafe.vlog 0 1
 Edriver_gate driver_gate 0 xafe.xblocks.xphotoreceptor.stage1 0 1
-Xdriver_copy driver_drain driver_gate 0 0 sg13_lv_nmos w=4u l=1u ng=4
+Xdriver_copy driver_drain driver_gate 0 0 sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 Eamplifier_bias amplifier_bias 0 xafe.xblocks.ib_pr 0 1
 Eload_drain load_drain 0 xafe.vlog 0 1
-Xload_copy load_drain amplifier_bias vdda vdda sg13_lv_pmos w=16u l=2u ng=4
+Xload_copy load_drain amplifier_bias vdda vdda sg13_lv_pmos w=16u l=2u ng=4 as=3.04p ad=3.04p ps=17.52u pd=17.52u
 Etail_drain tail_drain 0 xafe.xblocks.xphotoreceptor.tail 0 1
-Xtail_copy tail_drain amplifier_bias vdda vdda sg13_lv_pmos w=8u l=2u ng=2
+Xtail_copy tail_drain amplifier_bias vdda vdda sg13_lv_pmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 .control
 set wr_singlescale
