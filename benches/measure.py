@@ -237,6 +237,7 @@ def read_noise_totals(name, prefix):
     """Integrated noise by vector, from ngspice's 'print all' of the noise2 plot."""
     lines = read_lines(name)
     totals = {}
+    repeated = set()
     for number, line in enumerate(lines, start=1):
         if not line.strip():
             continue
@@ -245,22 +246,29 @@ def read_noise_totals(name, prefix):
         vector = vector.strip()
         if not equals or not vector:
             raise MeasureError(f"{name}: line {number} is not 'name = value'")
+        number_value = parse_number(value.strip(), f"{name}: line {number}")
         if vector in totals:
-            # the BSIM flicker source is listed twice under one name
+            # The PSP model lists its flicker source twice under one name. Only a device's
+            # per-source vectors may repeat, which device_totals checks.
+            repeated.add(vector)
             continue
-        totals[vector] = parse_number(value.strip(), f"{name}: line {number}")
+        totals[vector] = number_value
     if prefix not in totals:
         raise MeasureError(f"{name}: no {prefix} vector")
-    return totals
+    if prefix in repeated:
+        raise MeasureError(f"{name}: {prefix} is listed twice")
+    return totals, repeated
 
 
-def device_totals(totals, prefix):
+def device_totals(totals, prefix, repeated=()):
     """Each device's integrated noise, without the per-source vectors that follow its name."""
     names = [vector for vector in totals if vector.startswith(prefix + "_")]
     devices = {}
     for vector in names:
         if any(vector != other and vector.startswith(other + "_") for other in names):
             continue
+        if vector in repeated:
+            raise MeasureError(f"device vector {vector!r} is listed twice")
         # n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos becomes xafe.xblocks.xbias.xm1
         path = vector[len(prefix) + 1:]
         kind, dot, path = path.partition(".")
@@ -297,11 +305,14 @@ def run_shares(arguments):
         group, equals, prefixes = text.partition("=")
         if not equals or not prefixes:
             raise MeasureError(f"--group {text!r} is not NAME=PREFIX[,PREFIX]")
-        groups.append((check_figure_name(group), [prefix for prefix in prefixes.split(",") if prefix]))
+        prefixes = [prefix for prefix in prefixes.split(",") if prefix]
+        if not prefixes:
+            raise MeasureError(f"--group {text!r} names no prefix")
+        groups.append((check_figure_name(group), prefixes))
     if not groups:
         raise MeasureError("give at least one --group")
-    totals = read_noise_totals(arguments.file, arguments.total)
-    devices = device_totals(totals, arguments.total)
+    totals, repeated = read_noise_totals(arguments.file, arguments.total)
+    devices = device_totals(totals, arguments.total, repeated)
     shares = noise_shares(devices, totals[arguments.total], groups)
     if arguments.devices:
         # whole listing for a look, largest first

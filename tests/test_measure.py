@@ -457,11 +457,21 @@ def test_shares_refuse_garbled_listings(tmp_path, text, words):
     assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS], tmp_path), words)
 
 
+def test_shares_refuse_a_device_listed_twice(tmp_path):
+    path = write_totals(tmp_path / "totals.txt", 5e-4, [("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", 5e-4)])
+    with path.open("a") as handle:
+        handle.write("onoise_total_n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos = 1.0e-4\n")
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", *GROUPS], tmp_path),
+                 "listed twice")
+
+
 def test_shares_refuse_a_missing_file_and_a_bad_group(tmp_path):
     assert_fails(run_script(["shares", "absent.txt", "--name", "noise_share", *GROUPS], tmp_path),
                  "cannot read")
     write_totals(tmp_path / "totals.txt", 5e-4, [("n.xafe.xblocks.xbias.xm1.nsg13_lv_nmos", 5e-4)])
     assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", "--group", "bias"], tmp_path),
                  "not NAME=PREFIX")
+    assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share", "--group", "bias=,"], tmp_path),
+                 "names no prefix")
     assert_fails(run_script(["shares", "totals.txt", "--name", "noise_share"], tmp_path),
                  "at least one --group")
