@@ -10,7 +10,7 @@ view.load_layout(gds, "sg13g2")
 view.max_hier()
 view.zoom_fit()
 
-# fill and text layers off, the rest as the kit's layer properties draw them
+# text and heat-marker layers off, the rest as the kit's layer properties draw them
 hidden = {(63, 0), (51, 0), (52, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
