@@ -155,9 +155,11 @@ noise bench writes (noise_devices.txt, ``signoff sim signoff/logsense.toml noise
      - 0.21 mV
 
 The bench now prints the shares by block (noise_share_*_pct), which also work on the extracted
-cells. The row holds with a third of the limit to spare, so nothing was changed in the circuit. The
-layouts keep vref and vmid short and away from logic. A later noise reduction should start at the
-divider, whose noise falls with its resistance, and at a longer iref stack.
+cells. The row holds with a third of the limit to spare, so nothing was changed in the circuit. In
+the layouts vref and vmid stay short and inside their own clusters. No logic track runs beside them
+except en_b, a 1 um Metal1 run about 0.4 um from the vref via at Xhold_vref, whose gate it is, so no
+grounded shield was drawn. A later noise reduction should start at the divider, whose noise falls
+with its resistance, and at a longer iref stack.
 
 Device probes on the extracted photoreceptor
 --------------------------------------------
@@ -200,6 +202,16 @@ Vdsat from the sweep itself. The channel bench still starts from a transient ope
 ss_cold, with the channel disabled and its amplifier nodes left without a bias current, and signoff
 notes it. Its sample is taken 20 us later against a second channel from the same start, and both
 read the same at every corner.
+
+Planted Miller fault no longer caught
+-------------------------------------
+
+Once the photoreceptor had its layout key, the planted fault that returns the Miller capacitor to
+stage1 stopped failing photoreceptor_stability. The patch changed only the schematic, and every
+bench now simulates the extracted layout, so the faulty copy simulated the same circuit as the good
+one. The patch now makes the same slip in layout/logsense_pr.py, where the Miller plate is wired to
+the stage1 riser, and the fault rebuilds the GDS. LVS of the faulty copy still matches its faulty
+schematic, and the photoreceptor margin falls to 31.7 degrees at typ (stability, in a patched copy).
 
 Implant gaps at the corners of tie rings
 ----------------------------------------

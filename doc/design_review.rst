@@ -124,8 +124,8 @@ and logsense_bias simulated from their extracted layouts and the buffer from its
        budget of 0.1 mV for vref and vmid missed.
      - Wrong budget
      - The noise bench writes each device's share and prints the shares by block. The budget in the
-       design notes follows those shares, and the layouts keep vref and vmid short and away from
-       logic.
+       design notes follows those shares. The layouts keep vref and vmid short, and no logic track
+       runs beside them except en_b at the vref hold switch, whose own gate it drives.
      - noise: 0.92 mV rms at typ with 65.7 % of the power from the bias generator, 0.98 mV rms at
        ff_hot
    * - F4

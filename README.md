@@ -32,7 +32,7 @@ estimated wire loads between the blocks, since the top is not drawn. Each figure
 the five locked corners (typ, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names one corner.
 signoff's own table for this configuration labels its rows "on the schematic", although its run
 folders show the extracted netlists in every deck. The two drawn cells also have their own
-sign-off, which adds DRC and LVS.
+sign-off, which adds DRC and LVS. The Run column names the configuration in signoff/ and the bench.
 
 | Specification row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -61,8 +61,9 @@ margin is 63.2 mV, on the buffer tail at ss_hot. The feedback device stays in we
 transfer bench.
 
 At typ, for example, iref is 9.7 nA, the output sits at 627 mV at 1 nA and rises by 74.6 mV a
-decade, and the noise at 10 nA is 0.92 mV rms, two thirds of its power from the bias generator's
-reference path.
+decade (transfer, fast mode), and the noise at 10 nA is 0.92 mV rms with two thirds of its power
+from the bias generator (noise). Both figures come from the same run of signoff/logsense.toml on
+the extracted cells.
 
 ## Layout
 
@@ -115,10 +116,10 @@ while the mode changes, so the mode never changes while the channel is biased.
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation
-library, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
-means that every failure is listed in signoff/pending, which holds each row not yet met and each
-part not built yet.
+library, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest,
+and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds each
+row not yet met and each part not built yet.
 
 Run the whole channel at typ, with the sequencer co-simulated, and print its five samples from
 100 pA to 1 uA:
