@@ -1,11 +1,11 @@
 // logsense channel sequencer
 //
 // The sequencer powers the channel's bias ahead of each sample and flags the clock in which the output may be
-// sampled. A start latches mode_req into mode, raises bias_en, counts wait_cycles clocks (zero counts as one)
-// and then raises valid for one clock. The ADC controller registers valid one edge later and samples in the
-// clock after that, so bias_en and mode hold for SAMPLE_HOLD_CYCLES clocks after valid falls. A start that
-// arrives during a run waits as the pending request and follows without a bias drop if its mode matches,
-// otherwise bias_en drops while the mode changes.
+// sampled. A start from idle latches mode_req into mode, raises bias_en one clock later, counts wait_cycles
+// clocks (never fewer than the minimum wait of that mode) and then raises valid for one clock. The ADC
+// controller registers valid one edge later and samples in the clock after that, so bias_en and mode hold for
+// SAMPLE_HOLD_CYCLES clocks after valid falls. A start that arrives during a run waits as the pending request
+// and follows without a bias drop if its mode matches, otherwise bias_en drops while the mode changes.
 module logsense_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,6 +18,11 @@ module logsense_seq (
 );
 
     localparam logic [15:0] SAMPLE_HOLD_CYCLES = 16'd2;
+
+    // Shortest waits that let a 10 nA wake-up settle to 5 mV at the worst corner, a wake-up that follows
+    // a sample included. They are local so that no host setting and no integration can shorten them.
+    localparam logic [15:0] FAST_MINIMUM_WAIT      = 16'd8;
+    localparam logic [15:0] LOW_POWER_MINIMUM_WAIT = 16'd40;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -34,8 +39,10 @@ module logsense_seq (
     logic        pending_mode;
     logic [15:0] pending_wait;
 
-    function automatic logic [15:0] wait_length(input logic [15:0] cycles);
-        return (cycles == 16'd0) ? 16'd1 : cycles;
+    function automatic logic [15:0] wait_length(input logic [15:0] cycles, input logic fast);
+        logic [15:0] minimum;
+        minimum = fast ? FAST_MINIMUM_WAIT : LOW_POWER_MINIMUM_WAIT;
+        return (cycles < minimum) ? minimum : cycles;
     endfunction
 
     // next request at the end of a hold
@@ -76,12 +83,13 @@ module logsense_seq (
             valid   <= 1'b0;
         end else begin
             case (state)
+                // The mode is latched a clock ahead of bias_en, so that the output buffers' skew cannot
+                // put a mode edge inside the enabled interval.
                 IDLE: begin
                     if (start) begin
-                        mode    <= mode_req;
-                        bias_en <= 1'b1;
-                        count   <= wait_length(wait_cycles);
-                        state   <= WAIT;
+                        mode  <= mode_req;
+                        count <= wait_length(wait_cycles, mode_req);
+                        state <= MODE_SET;
                     end
                 end
 
@@ -107,11 +115,11 @@ module logsense_seq (
                         bias_en <= 1'b0;
                         state   <= IDLE;
                     end else if (next_mode == mode) begin
-                        count <= wait_length(next_wait);
+                        count <= wait_length(next_wait, mode);
                         state <= WAIT;
                     end else begin
                         bias_en <= 1'b0;
-                        count   <= wait_length(next_wait);
+                        count   <= wait_length(next_wait, next_mode);
                         state   <= BIAS_OFF;
                     end
                 end

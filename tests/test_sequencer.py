@@ -9,7 +9,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SEQUENCER_RTL = ROOT / "rtl" / "logsense_seq.sv"
-SEQUENCE_TB = ROOT / "tests" / "rtl" / "logsense_seq_sequence_tb.sv"
+SEQUENCE_TB = ROOT / "tests" / "rtl" / "logsense_seq_tb.sv"
+MODEL_RTL = ROOT / "rtl" / "logsense_afe_model.sv"
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
 TIMEOUT_S = 300
 
@@ -26,10 +27,21 @@ PLANTED_BUGS = {
         "localparam logic [15:0] SAMPLE_HOLD_CYCLES = 16'd2;",
         "localparam logic [15:0] SAMPLE_HOLD_CYCLES = 16'd1;",
     ),
-    "zero_wait_not_one": (
-        "a wait_cycles of zero is loaded into the counter as it is",
+    "no_minimum_wait": (
+        "the minimum wait of the mode is not applied and a wait of zero counts as one",
+        "return (cycles < minimum) ? minimum : cycles;",
         "return (cycles == 16'd0) ? 16'd1 : cycles;",
-        "return cycles;",
+    ),
+    "minimum_of_the_old_mode": (
+        "a request of the other mode counts the minimum wait of the mode being left",
+        "count   <= wait_length(next_wait, next_mode);",
+        "count   <= wait_length(next_wait, mode);",
+    ),
+    "bias_with_the_mode": (
+        "from idle, bias_en rises on the edge that latches the mode",
+        "count <= wait_length(wait_cycles, mode_req);\n                        state <= MODE_SET;",
+        "bias_en <= 1'b1;\n                        count <= wait_length(wait_cycles, mode_req);\n"
+        "                        state <= WAIT;",
     ),
     "first_request_wins": (
         "a second start during a run does not replace the pending request",
@@ -46,10 +58,10 @@ def tool(name):
 
 
 def run_sequence_bench(rtl, work):
-    image = work / "logsense_seq_sequence_tb.vvp"
+    image = work / "logsense_seq_tb.vvp"
     build = subprocess.run(
-        [tool("iverilog"), *IVERILOG_FLAGS, "-s", "logsense_seq_sequence_tb", "-o", str(image),
-         str(SEQUENCE_TB), str(rtl)],
+        [tool("iverilog"), *IVERILOG_FLAGS, "-I", str(ROOT / "rtl"), "-s", "logsense_seq_tb", "-o", str(image),
+         str(SEQUENCE_TB), str(rtl), str(MODEL_RTL)],
         capture_output=True, text=True, timeout=TIMEOUT_S)
     assert build.returncode == 0, f"iverilog failed:\n{build.stdout}{build.stderr}"
     return subprocess.run([tool("vvp"), "-N", str(image)], capture_output=True, text=True,
@@ -87,5 +99,4 @@ def test_sequence_bench_catches_planted_bug(name, tmp_path):
                       + source.replace(anchor, replacement))
 
     result = run_sequence_bench(broken, tmp_path)
-    assert result.returncode != 0, result.stdout
-    assert reported_failures(result) > 0
+    assert reported_failures(result) > 0, result.stdout

@@ -106,12 +106,20 @@ labelled ports for the same reason.
 
 ## Sequencing
 
-A start sampled on a rising clock edge latches mode_req into mode and raises bias_en. After
-wait_cycles clocks (zero counts as one) valid is high for one clock. An ADC on the same clock
-registers valid on the next edge and samples in the clock after it, so bias_en and mode hold for
-two clocks after valid falls. A start that arrives while a sample is running waits. If its mode
-matches, bias_en stays high and a new wait begins. Otherwise bias_en drops for at least one clock
-while the mode changes, so the mode never changes while the channel is biased.
+A start sampled on a rising clock edge from idle latches mode_req into mode, and bias_en rises on the
+next edge, so the mode is settled at the analog pins a clock before the channel is biased. valid is
+high for one clock after the wait, which is wait_cycles clocks from the rise of bias_en but never
+shorter than the minimum wait of the mode. An ADC on the same clock registers valid on the next
+edge and samples in the clock after it, so bias_en and mode hold for two clocks after valid falls. A
+start that arrives while a sample is running waits. If its mode matches, bias_en stays high and a
+new wait begins. Otherwise bias_en drops for two clocks while the mode changes, so the mode never
+changes while the channel is biased. Reset is asynchronous and drops bias_en and mode together,
+which is safe because the channel is then unbiased.
+
+| Mode | Minimum wait | Set by |
+|---|---|---|
+| fast (mode_req high) | FAST_MINIMUM_WAIT clocks | 10 nA wake-up to 5 mV at the worst corner |
+| low power (mode_req low) | LOW_POWER_MINIMUM_WAIT clocks | the same in low-power mode |
 
 ## Set-up and use
 
