@@ -1,4 +1,4 @@
-logsense whole channel at 10 nA in fast mode, two wake-ups run by the sequencer
+logsense whole channel at 10 nA, two wake-ups in each mode run by the sequencer at its minimum waits
 
 .include circuits/logsense_afe.spice
 .include benches/photodiode.spice
@@ -17,20 +17,26 @@ Rclock clock_source clk 1k
 Vreset reset_source 0 pwl(0 0 1.2u 0 1.205u {vdd})
 Rreset reset_source rst_n 1k
 
-* two starts, sampled at the edges at 3.5 us and 60.5 us
-Vstart start_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 3.8u {vdd} 3.805u 0 60.2u 0 60.205u {vdd} 60.8u {vdd} 60.805u 0)
+* Four starts, sampled at the edges at 3.5, 30.5, 50.5 and 71.5 us, the first two in fast mode and
+* the last two in low-power mode. The last start comes on the first idle edge after the third sample,
+* so its wake-up follows the earlier one by the shortest gap the sequencer allows.
+Vstart start_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 3.8u {vdd} 3.805u 0
++ 30.2u 0 30.205u {vdd} 30.8u {vdd} 30.805u 0 50.2u 0 50.205u {vdd} 50.8u {vdd} 50.805u 0
++ 71.2u 0 71.205u {vdd} 71.8u {vdd} 71.805u 0)
 Rstart start_source start 1k
-Vmode_request mode_request_source 0 {vdd}
+Vmode_request mode_request_source 0 pwl(0 {vdd} 41u {vdd} 41.005u 0)
 Rmode_request mode_request_source mode_req 1k
 
 * sequencer and the channel it powers
-Xsequencer clk rst_n start mode_req bias_en mode valid vddd 0 logsense_sequencer wait_cycles=20
+* A wait of zero gives the minimum wait of each mode.
+Xsequencer clk rst_n start mode_req bias_en mode valid vddd 0 logsense_sequencer wait_cycles=0
 Xafe vdda 0 pd vout bias_en mode logsense_afe
 Cadc vout 0 2p
 Xphotodiode pd 0 photodiode
 Iphoto pd 0 10n
 
-* A second channel, enabled throughout, gives the settled output at the same light.
+* A second channel, enabled throughout, gives the settled output at the same light. Its mode follows
+* the request, 10 us ahead of the first low-power start.
 Vdda_settled vdda_settled 0 {vdd}
 Ven_settled en_settled_source 0 {vdd}
 Xen_settled en_settled_source en_settled vddd 0 pin_driver
@@ -42,7 +48,7 @@ Iphoto_settled pd_settled 0 10n
 
 .control
 save vout vout_settled valid bias_en vddd
-tran 10n 90u 0 20n
+tran 10n 94u 0 20n
 
 * The ADC registers valid one clock after it rises and samples in the clock after that, so the sample
 * is taken at the end of that window, 1.9 us after valid rises.
@@ -50,17 +56,36 @@ meas tran logic_supply find v(vddd) at=1u
 let half_supply = logic_supply / 2
 meas tran valid_first when v(valid)=$&half_supply rise=1
 meas tran valid_second when v(valid)=$&half_supply rise=2
+meas tran valid_third when v(valid)=$&half_supply rise=3
+meas tran valid_fourth when v(valid)=$&half_supply rise=4
 let sample_time = valid_first + 1.9u
 meas tran sample_first find v(vout) at=$&sample_time
 meas tran settled_first find v(vout_settled) at=$&sample_time
 let sample_time = valid_second + 1.9u
 meas tran sample_second find v(vout) at=$&sample_time
 meas tran settled_second find v(vout_settled) at=$&sample_time
+let sample_time = valid_third + 1.9u
+meas tran sample_third find v(vout) at=$&sample_time
+meas tran settled_third find v(vout_settled) at=$&sample_time
+let sample_time = valid_fourth + 1.9u
+meas tran sample_fourth find v(vout) at=$&sample_time
+meas tran settled_fourth find v(vout_settled) at=$&sample_time
+meas tran bias_on_first when v(bias_en)=$&half_supply rise=1
 meas tran bias_off_first when v(bias_en)=$&half_supply fall=1
+
+* fast mode
 let sample_error_mv = abs(sample_first - settled_first) * 1000
 print sample_error_mv
 let sample_error_mv = abs(sample_second - settled_second) * 1000
 print sample_error_mv
+
+* low-power mode
+let low_power_sample_error_mv = abs(sample_third - settled_third) * 1000
+print low_power_sample_error_mv
+let low_power_sample_error_mv = abs(sample_fourth - settled_fourth) * 1000
+print low_power_sample_error_mv
+
+let wait_us = (valid_first - bias_on_first) / 1u
 let hold_after_sample_us = (bias_off_first - valid_first - 1.9u) / 1u
-print hold_after_sample_us
+print wait_us hold_after_sample_us
 .endc

@@ -21,8 +21,8 @@ module logsense_seq (
 
     // Shortest waits that let a 10 nA wake-up settle to 5 mV at the worst corner, a wake-up that follows
     // a sample included. They are local so that no host setting and no integration can shorten them.
-    localparam logic [15:0] FAST_MINIMUM_WAIT      = 16'd8;
-    localparam logic [15:0] LOW_POWER_MINIMUM_WAIT = 16'd40;
+    localparam logic [15:0] FAST_MINIMUM_WAIT      = 16'd6;
+    localparam logic [15:0] LOW_POWER_MINIMUM_WAIT = 16'd16;
 
     typedef enum logic [2:0] {
         IDLE,

@@ -9,8 +9,8 @@ module logsense_seq_tb;
     localparam int SAMPLE_HOLD_CYCLES = 2;
 
     // shortest waits the channel needs, in clocks
-    localparam int FAST_MINIMUM_WAIT      = 8;
-    localparam int LOW_POWER_MINIMUM_WAIT = 40;
+    localparam int FAST_MINIMUM_WAIT      = 6;
+    localparam int LOW_POWER_MINIMUM_WAIT = 16;
     localparam int MAX_EDGES          = 12000;
     localparam int MAX_REPORTS        = 40;
 
