@@ -22,8 +22,8 @@ Rstart start_source start 1k
 Vmode_request mode_request_source 0 {vdd}
 Rmode_request mode_request_source mode_req 1k
 
-* The wait is set for the darkest case, whose wake-up to 5 mV took 167 us at typ in the wake_up deck
-* run at 100 pA, so one setting serves every light level. Five channels share the sequencer's pins,
+* The wait is set for the darkest case, whose wake-up to 5 mV at 100 pA takes 173 us at typ and
+* 202 us at ss_hot in fast mode (runs/wake_up_pair.txt), so one setting serves every light level. Five channels share the sequencer's pins,
 * each at one photocurrent, and each takes its one sample.
 Xsequencer clk rst_n start mode_req bias_en mode valid vddd 0 logsense_sequencer wait_cycles=300
 

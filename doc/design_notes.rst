@@ -114,8 +114,8 @@ Operating point after the mode change
 -------------------------------------
 
 In the stability bench at ss_cold, the first operating point after the mode source was lowered did
-not converge by Newton, gmin or source stepping from the fast-mode solution, and ngspice fell back
-to its transient operating point. The margins agreed with the neighbouring currents, but signoff
+not converge by Newton, gmin or source stepping, and ngspice fell back to its transient operating
+point. The margins agreed with the neighbouring currents, but signoff
 printed a note for it. The bench now sets the mode by a parameter and resets the circuit, so each
 mode starts its own operating point, and no fallback note is printed at any corner (stability).
 
@@ -284,3 +284,64 @@ one mismatch draw. They are now separate unit instances, as the layout draws the
 30 samples gave 6.5 to 6.9 mV at typ, ss_hot and ff_hot on the schematic. With separate units and
 both cells extracted the sigma is 4.3 to 4.8 mV over the five corners (offset, worst 4.75 mV at
 ss_cold).
+
+Any wait was accepted
+---------------------
+
+The first sequencer counted whatever wait the host gave, and a wait of zero raised valid one clock
+after bias_en. Two wake-ups at 10 nA with a gap between them (benches/wake_up_pair.sp, extracted,
+five corners, first intervals of 6 to 100 us and gaps of 2 to 100 us) gave the slowest settling to
+5 mV at ss_cold, 4.81 us in fast mode after a 20 us gap and 13.35 us in low-power mode from the
+discharged state. A short gap leaves pd well above its discharged level, 371 mV at typ after 2 us,
+but that wake-up settled no slower than the first. The RTL now holds 6 and 16 clocks as the
+minimum waits, about a fifth above those times, and latches the mode a clock ahead of bias_en. The
+channel bench samples at these waits in both modes (channel, channel_low_power).
+
+Buffer tail at slow transistors with fast passives
+--------------------------------------------------
+
+The crossed corners (``make crossed-corners``, runs/crossed_corners.txt, extracted) met every row
+except one. At ss_hot with the resistors and capacitors at their fast corner, the buffer tail kept
+only 7.7 mV of Vds - Vdsat at 100 pA against the project's 50 mV. The faster rhigh raises iref
+from 10.1 nA to 16.5 nA, which lowers the output at 100 pA by about 0.2 decade, to about 0.45 V,
+and the buffer's input pair then leaves its tail little room. The tail is still saturated and the
+transfer rows hold there (deviation 1.4 mV). Widening the window for this crossing would take
+margin from the input pair at 1 uA on fast NMOS and slow PMOS, so it is listed and not mended. The
+trim of the level, which the bias generator's spread of iref needs anyway, removes the cause.
+
+Leakage at pd besides the dark current
+--------------------------------------
+
+The model bench finds that the extracted photoreceptor's output flattens at 10 pA as if about
+3 pA in fast mode and 7 pA in low-power mode flowed at pd besides the photodiode's dark current at
+ff_hot, and 1.6 pA in low-power mode at ff_cold. The cause was not traced. The model carries it as
+a leakage parameter of each mode, so the model's conformity from 10 pA holds within 2.6 mV, and it
+is within the deviation budget at 100 pA.
+
+Low-power wake-up of the model
+------------------------------
+
+At 1 nA in low-power mode the transistors dip up to 5 mV below the settled level about 20 us
+after enable and then recover slowly. The model's first-order approach from above does not follow
+the dip and reads 3 to 10 mV away there (model bench, wake_up_low_power_transistor_mv against
+wake_up_low_power_model_mv). In fast mode the two agree within 0.4 mV. The model's DC rows do not
+depend on it, and the sequencer bench samples its models at 10 nA, where they settle well inside
+the minimum waits.
+
+Density rules in the flow's DRC
+-------------------------------
+
+With the kit's density rules on, the KLayout deck reports 15 markers on the routed sequencer, all
+of them global or 800 um window density rules that the flow's fill cannot clear on Activ and
+GatPoly. These rules judge the filled chip and not a block, so flow/run.sh runs every other rule
+of the deck and leaves density out.
+
+Dark reference from the operating point
+---------------------------------------
+
+In the dark wake-up runs at ss_hot in fast mode, the always-enabled reference channel started 4.8 mV
+below the level that its transient settles to and crept up over about 2 ms. Its operating point
+converged only by source stepping after gmin stepping failed. The dark deck therefore takes the
+reference's final value as the dark level. At 10 nA the same reference settles within
+microseconds, so the channel bench's reference is not affected.
+

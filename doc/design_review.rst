@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, a second review of the plan and the
 specification followed, and the landed first cut was reviewed as netlists and benches (rows F1 to
-F5). Each row below is a case that held, its severity, the fix or the reason for none, and the run
+F8). Each row below is a case that held, its severity, the fix or the reason for none, and the run
 that covers it with its figure at typ. Rows R1 to S5 give figures from the schematic, simulated by
 the named bench under ``signoff sim signoff/logsense.toml BENCH --corner typ`` unless the row says
-otherwise. Rows F1 to F5 give figures from ``signoff run signoff/logsense.toml``, with logsense_pr
-and logsense_bias simulated from their extracted layouts and the buffer from its schematic.
+otherwise. Rows F1 to F8 give figures from ``signoff run signoff/logsense.toml`` or the named
+target, with logsense_pr and logsense_bias simulated from their extracted layouts and the buffer
+from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +143,36 @@ and logsense_bias simulated from their extracted layouts and the buffer from its
      - A project row holds the inversion coefficient of Mfb at 1 uA below 0.1, from the fall of
        gm n Ut / Id between 10 nA and 1 uA measured on vlog.
      - transfer: feedback_inversion 0.014 at typ, worst 0.020 at ss_cold
+   * - F6
+     - The sequencer accepted any wait. A wait of zero raised valid one clock after bias_en, about
+       26 mV from the settled output at typ, and a low-power wake-up after 20 clocks was still
+       6 to 23 mV off at 1 nA.
+     - Wrong samples
+     - The RTL holds a minimum wait for each mode as a local constant, 6 clocks in fast mode and
+       16 in low-power mode. They cover the slowest 10 nA wake-up to 5 mV over the five corners,
+       4.81 us and 13.35 us at ss_cold, including wake-ups that follow a sample after gaps of 2 to
+       100 us. The channel bench runs at the minimum waits, and a project row holds its two
+       low-power samples.
+     - runs/wake_up_pair.txt: the waits above. channel: fast samples within 0.013 mV at typ,
+       low-power samples within 0.18 mV at typ and 1.87 mV at ss_hot (channel_low_power). logic:
+       failures 0, the models' samples within 0.06 mV
+   * - F7
+     - From idle, mode and bias_en changed on one clock edge, so the skew of the output buffers
+       decided their order.
+     - Breaks the mode rule
+     - From idle the start latches the mode, and bias_en rises on the next edge. Reset drops both
+       together, which leaves the channel unbiased.
+     - logic: every run from idle checks that bias_en is low in the clock that latches the mode,
+       failures 0. A test copy that raises bias_en on the latching edge gives failures 96
+   * - F8
+     - With no photocurrent, the sample after a 20-clock wake-up read 234 to 260 mV above the
+       settled dark level. The loop comes down from the charging current only as fast as the
+       photocurrent removes the feedback capacitor's charge.
+     - Wrong readings in the dark
+     - None in the circuit. The datasheet gives the wait against photocurrent in each mode from
+       100 pA to 1 uA, and what a dark room reads at the minimum waits and after 20 clocks. The
+       model's settling is large-signal, so a dark wake-up in the model also comes down slowly.
+     - runs/wake_up_pair.txt, wake_up_dark: at typ 263 mV above the 373 mV dark level at the fast
+       minimum wait and 226 mV at 20 clocks, within 5 mV after 39 ms. At ss_hot 179 mV and
+       137 mV, within 5 mV after 1.8 ms
+

@@ -1,0 +1,563 @@
+logsense datasheet
+==================
+
+Description
+-----------
+
+logsense is a logarithmic ambient-light front end for IHP SG13G2 at 1.2 V. It turns a photodiode
+current from 100 pA to 1 uA into a voltage that rises by a fixed step per decade of light, and
+drives a 2 pF ADC input. A feedback photoreceptor holds the photodiode at a replica reference, so
+the output is centred on a fraction of the supply with no threshold voltage in it. A self-biased
+bias generator with a fast and a low-power mode, an output buffer and a sequencer complete the
+channel. The sequencer powers the channel ahead of each sample and flags the clock in which the
+ADC may sample, so the channel draws no current between samples.
+
+Every figure below names the run that made it and the netlist it comes from. "Extracted" means
+that logsense_pr and logsense_bias were simulated from their drawn and extracted layouts
+(capacitance only) with the buffer and the sg13g2_buf_2 pin drivers as schematics with junction
+areas. The five corners are typ (tt, 1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C), ss_hot (ss,
+1.08 V, 85 C), ff_cold (ff, 1.32 V, 0 C) and ff_hot (ff, 1.32 V, 85 C), with the resistors and
+capacitors at their slow corner beside slow transistors and at their fast corner beside fast ones.
+
+Block diagram
+-------------
+
+::
+
+                 vdda                                                      vddd
+                  |                                                          |
+   photodiode --pd--[logsense_pr]--vlog--[logsense_buf]--vout--------------+--> ADC input, 2 pF
+   (1 pF)           |   |   |   |   |          |
+                  vmid vref ib_pr ready mode  ib_buf
+                    |   |   |   |   |          |
+                  [logsense_bias] <---en, mode---[sg13g2_buf_2]<---[logsense_seq]<---clk, rst_n,
+                                                                        |              start, mode_req,
+                                                                        +---> valid    wait_cycles
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     - supply of the sequencer and its pin drivers, equal to vdda
+   * - vss
+     - supply
+     - ground
+   * - pd
+     - inout
+     - photodiode cathode, held at vref while the channel is enabled
+   * - vout
+     - out
+     - buffered log output for the ADC, relative to vdda
+   * - clk
+     - in
+     - sequencer clock, 1 MHz nominal, timed at 20 ns
+   * - rst_n
+     - in
+     - asynchronous active-low reset of the sequencer
+   * - start
+     - in
+     - sample request, sampled on a rising clock edge
+   * - mode_req
+     - in
+     - requested mode, high for fast mode
+   * - wait_cycles[15:0]
+     - in
+     - wait from bias enable to valid, in clocks
+   * - valid
+     - out
+     - high for one clock when vout may be sampled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Nominal
+     - Maximum
+   * - Supply vdda and vddd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Die temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Photocurrent
+     - 100 pA
+     -
+     - 1 uA
+   * - Photodiode capacitance
+     -
+     - 1 pF
+     -
+   * - Load at vout
+     -
+     - 2 pF
+     -
+   * - Clock
+     -
+     - 1 MHz
+     - 50 MHz
+
+The photodiode's dark current, 10 pA at 85 C and half of that for every 10 C less, adds to the
+photocurrent.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are the extremes over the five corners, and the corner that gives each is
+named. Typical is the typ corner. Unless stated otherwise the runs are the benches of
+``signoff run signoff/logsense.toml`` on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Minimum
+     - Typical
+     - Maximum
+     - Run
+   * - Log slope
+     - 100 pA to 1 uA, each mode
+     - 64.6 mV/decade (ss_cold)
+     - 74.6 mV/decade
+     - 87.5 mV/decade (ff_hot)
+     - transfer
+   * - Deviation from the straight line
+     - 100 pA to 1 uA, each mode
+     -
+     - 0.38 mV
+     - 2.8 mV (ff_hot)
+     - transfer
+   * - Output noise
+     - 1 Hz to 1 MHz, 10 nA, fast mode, shot noise included
+     -
+     - 0.92 mV rms
+     - 0.98 mV rms (ff_hot)
+     - noise
+   * - Bandwidth, fast mode
+     - 10 nA
+     - 170 kHz (ss_hot)
+     - 210 kHz
+     -
+     - bandwidth
+   * - Bandwidth, low-power mode
+     - 10 nA
+     - 89.9 kHz (ss_hot)
+     - 113 kHz
+     -
+     - bandwidth
+   * - Output offset, sigma
+     - 1 nA, 30 mismatch samples a corner, untrimmed
+     -
+     - 4.60 mV
+     - 4.75 mV (ss_cold)
+     - offset
+   * - Wake-up to 5 mV
+     - 10 nA, fast mode, photodiode discharged
+     -
+     - 4.1 us
+     - 4.7 us (ss_cold)
+     - wake_up
+   * - Supply current, fast mode
+     - 10 nA, enabled and settled
+     - 5.28 uA (ss_cold)
+     - 8.38 uA
+     - 16.2 uA (ff_hot)
+     - supply at each corner
+   * - Supply current, low-power mode
+     - 10 nA, enabled and settled
+     - 0.84 uA (ss_cold)
+     - 1.29 uA
+     - 2.50 uA (ff_hot)
+     - supply at each corner
+   * - Photoreceptor phase margin
+     - 1 nA to 1 uA, both modes
+     - 64.3 degrees (ff_cold)
+     - 65.3 degrees
+     -
+     - stability
+   * - Buffer phase margin
+     - 2 pF, both modes
+     - 84.7 degrees (ff_cold)
+     - 85.4 degrees
+     -
+     - stability
+   * - Bias start-up to 5 % of the final current
+     - from enable and from a supply ramp
+     -
+     - 1.41 us
+     - 1.93 us (ss_cold)
+     - start_up
+
+The supply current at ss_cold, ss_hot, ff_cold and ff_hot comes from
+``signoff sim signoff/logsense.toml supply --corner CORNER``, since the specification's row binds
+typ only.
+
+.. list-table:: Supply current at each corner, 10 nA (supply bench, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode
+     - Low-power mode
+   * - typ
+     - 8.38 uA
+     - 1.29 uA
+   * - ss_cold
+     - 5.28 uA
+     - 0.84 uA
+   * - ss_hot
+     - 8.19 uA
+     - 1.27 uA
+   * - ff_cold
+     - 10.40 uA
+     - 1.59 uA
+   * - ff_hot
+     - 16.15 uA
+     - 2.50 uA
+
+The low-power supply current exceeds 2 uA at ff_hot. The specification sets it at typ only,
+where it is 1.29 uA.
+
+Transfer
+--------
+
+.. image:: datasheet_transfer.png
+
+The output follows
+
+    vout = L vdda + S log10((I + Idark) / iref)
+
+where L is the level ratio, S = n (kT/q) ln 10 the slope and iref the reference current of the
+bias generator. The level at iref is a fixed fraction of vdda, so the ADC must take vdda as its
+reference. A fixed reference would read a supply step from 1.08 V to 1.32 V as about 1.7 decades
+of light.
+
+iref and the level are untrimmed, and they move by about half a decade over process and
+temperature. The table gives them at each corner in fast mode (transfer, extracted). Low-power
+mode sits up to 2.1 mV higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref
+     - Level ratio L at iref
+     - Output at 1 nA
+     - Slope
+   * - typ
+     - 9.7 nA
+     - 0.585
+     - 627 mV
+     - 74.6 mV/decade
+   * - ss_cold
+     - 5.7 nA
+     - 0.597
+     - 579 mV
+     - 64.6 mV/decade
+   * - ss_hot
+     - 10.1 nA
+     - 0.584
+     - 548 mV
+     - 82.3 mV/decade
+   * - ff_cold
+     - 12.0 nA
+     - 0.581
+     - 697 mV
+     - 70.1 mV/decade
+   * - ff_hot
+     - 21.5 nA
+     - 0.565
+     - 658 mV
+     - 87.4 mV/decade
+
+Worked example at typ. The ADC is referenced to vdda = 1.20 V and reads vout = 627 mV, a ratio of
+0.5225. The level at iref is 0.585 vdda, so the reading lies 0.0625 vdda = 75.0 mV below it, which
+is 75.0 / 74.6 = 1.005 decades below iref. The light is 9.7 nA x 10^-1.005 = 0.96 nA. With a
+10-bit ADC the code is 535, and one code is 1.17 mV, or 3.7 % of light.
+
+Bandwidth and noise
+-------------------
+
+.. image:: datasheet_bandwidth.png
+
+The photoreceptor's pole moves with the photocurrent, so the bandwidth falls by about a decade for
+each decade of light below 10 nA (``make plots``, bandwidth_sweep, extracted).
+
+.. list-table:: -3 dB frequency of vout
+   :header-rows: 1
+
+   * - Photocurrent
+     - Fast, typ
+     - Low power, typ
+     - Fast, ss_hot
+     - Low power, ss_hot
+   * - 100 pA
+     - 1.81 kHz
+     - 1.86 kHz
+     - 1.62 kHz
+     - 1.67 kHz
+   * - 1 nA
+     - 18.5 kHz
+     - 21.6 kHz
+     - 15.3 kHz
+     - 17.7 kHz
+   * - 10 nA
+     - 210 kHz
+     - 113 kHz
+     - 170 kHz
+     - 89.9 kHz
+   * - 100 nA
+     - 995 kHz
+     - 203 kHz
+     - 787 kHz
+     - 150 kHz
+   * - 1 uA
+     - 1.47 MHz
+     - 172 kHz
+     - 1.11 MHz
+     - 130 kHz
+
+.. image:: datasheet_noise.png
+
+At 10 nA in fast mode the output noise density is about 1.07 uV/sqrt(Hz) at 1 kHz and
+0.93 uV/sqrt(Hz) at 100 kHz at typ (``make plots``, noise_density, extracted). Most of it comes
+from the reference path, the vmid divider, the replica and the bias core. ngspice's .noise
+integrates the small-signal noise of the enabled channel, so the figure does not include the
+sampling of a switched channel.
+
+Sequencer
+---------
+
+A start sampled on a rising clock edge from idle latches mode_req into mode. bias_en rises one
+clock later, so the mode has settled at the analog pins before the channel is biased. valid rises
+W clocks after bias_en, where W is wait_cycles or the minimum wait of the mode, whichever is
+larger, and stays high for one clock. The ADC registers valid on the next edge and samples in the
+clock after it. bias_en and mode hold for two clocks after valid falls, then bias_en falls unless
+another start is pending.
+
+::
+
+    edge       n     n+1          n+1+W   n+2+W   n+3+W   n+4+W
+    start    __/^^\_______________________________________________
+    mode     ==X== mode_req ==========================================
+    bias_en  _______/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\_______
+    valid    ______________________/^^^^^^\_______________________
+    ADC                                    registers  samples
+
+A start that arrives during a run waits as the pending request, and the latest one wins. If its
+mode matches, bias_en stays high and a new wait of W clocks starts after the hold. Otherwise
+bias_en falls for two clocks, the mode changes in the clock between, and a full wait follows.
+Reset drops bias_en and mode together.
+
+.. list-table:: Inputs and constants
+   :header-rows: 1
+
+   * - Name
+     - Width
+     - Description
+   * - start
+     - 1
+     - request, one clock wide or longer
+   * - mode_req
+     - 1
+     - high for fast mode, latched at the start
+   * - wait_cycles
+     - 16
+     - wait from bias_en to valid in clocks, latched at the start
+   * - FAST_MINIMUM_WAIT
+     - constant
+     - 6 clocks, the shortest wait in fast mode
+   * - LOW_POWER_MINIMUM_WAIT
+     - constant
+     - 16 clocks, the shortest wait in low-power mode
+   * - SAMPLE_HOLD_CYCLES
+     - constant
+     - 2 clocks of bias after valid falls
+
+The minimum waits are local constants of the RTL, so no setting of wait_cycles raises valid on an
+unsettled 10 nA output. They cover the slowest 10 nA wake-up to 5 mV at the five corners, a
+wake-up that follows a sample after a short gap included.
+
+Wait against photocurrent
+-------------------------
+
+The wait that a sample needs grows as the light falls, because the photoreceptor's pole moves with
+the photocurrent. The table gives the slowest settling to 5 mV over the five corners, from the
+discharged state and after a 2 us gap that follows a sample, and a wait_cycles setting about a
+fifth above it (runs/wake_up_pair.txt, extracted). A setting below the minimum wait of the mode
+counts as the minimum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photocurrent
+     - Fast, settling (corner)
+     - Fast, wait_cycles
+     - Low power, settling (corner)
+     - Low power, wait_cycles
+   * - 100 pA
+     - 202 us (ss_hot)
+     - 242
+     - 184 us (ss_hot)
+     - 222
+   * - 1 nA
+     - 23.1 us (ss_hot)
+     - 28
+     - 36.6 us (ss_cold)
+     - 44
+   * - 10 nA
+     - 4.8 us (ss_cold)
+     - 6
+     - 13.4 us (ss_cold)
+     - 16
+   * - 100 nA
+     - 3.0 us (ss_cold)
+     - 6
+     - 11.6 us (ss_cold)
+     - 16
+   * - 1 uA
+     - 3.4 us (ss_cold)
+     - 6
+     - 13.3 us (ss_cold)
+     - 16
+
+The 2 us gap was the only gap run at 100 pA and 1 nA. At 10 nA, gaps of 2 to 100 us settled
+within 0.2 us of the first wake-up in fast mode and within 1 us in low-power mode. The host picks
+the wait for the darkest light it must read. One setting of 242 clocks serves every light level
+in both modes.
+
+Dark wake-up
+------------
+
+In the dark the loop comes down from the current that charged pd only as fast as the photodiode's
+leakage removes the feedback capacitor's charge, so a sample at a short wait reads far above the
+true dark level. The table gives the reading above the settled dark level for a wake-up from the
+discharged state with no photocurrent, and the time from enable to within 5 mV of the dark level
+(runs/wake_up_pair.txt, wake_up_dark, extracted, typ and ss_hot only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Dark level
+     - Above it at the minimum wait
+     - Above it at 20 clocks
+     - Within 5 mV after
+   * - typ, fast
+     - 373 mV
+     - 263 mV (6 clocks)
+     - 226 mV
+     - 39 ms
+   * - typ, low power
+     - 400 mV
+     - 201 mV (16 clocks)
+     - 189 mV
+     - 18 ms
+   * - ss_hot, fast
+     - 386 mV
+     - 179 mV (6 clocks)
+     - 137 mV
+     - 1.8 ms
+   * - ss_hot, low power
+     - 384 mV
+     - 154 mV (16 clocks)
+     - 134 to 136 mV
+     - 2.0 ms
+
+At typ a dark room sampled at the fast minimum wait reads about 636 mV, which is the level of
+about 1.3 nA, and at 20 clocks it reads about 0.4 nA. Any reading below the light whose wait the
+host programmed is therefore unreliable and reads high. A reading of the true dark level needs a
+wait of tens of milliseconds at room temperature. The channel settles faster in the dark than the
+photodiode model's dark current of 0.18 pA at 27 C would allow, which suggests a leakage of about
+0.4 pA at pd. That figure is an estimate from the settled levels, not a simulated current.
+
+Wake-up
+-------
+
+.. image:: datasheet_wake_up.png
+
+From enable the bias core starts, vmid and vref rise from vss, and vlog is released once the
+core is above half of its final current. pd then charges towards vref from below and the output
+comes down to its level (``make plots``, wake_up, extracted).
+
+Real-number model
+-----------------
+
+logsense_afe_model (rtl/logsense_afe_model.sv) stands in for the analog channel in chip
+simulations in Icarus. Its ports are vdda and photocurrent (real, in V and A, light only), en and
+mode (high for fast mode) and vout (real, in V). Settled, the output is
+L vdda + S log10((I + Idark + leakage) / iref) through the buffer's offset and gain, with the
+photodiode's dark current at the die temperature. After en rises vmid settles, vlog is held at
+vss until the bias is ready, then ramps to the level of the current that charged pd and comes
+down as dv/dt = -(I/C)(10^((v - v_final)/S) - 1). While en is low the output holds. The model
+steps every TIME_STEP (10 ns by default) and solves each step exactly, so a longer step loses only
+time resolution.
+
+rtl/logsense_afe_model_corners.svh holds one parameter set for each corner, taken from block runs
+at that corner, for example::
+
+    `include "logsense_afe_model_corners.svh"
+    logsense_afe_model `LOGSENSE_AFE_SS_COLD channel (
+        .vdda(1.08), .photocurrent(light), .en(bias_en), .mode(mode), .vout(vout));
+
+Drive vdda with the corner's supply. ``make model-parameters`` regenerates the file from the model
+bench at the five corners.
+
+.. list-table:: Model against the extracted channel (model bench)
+   :header-rows: 1
+
+   * - Corner
+     - Error at 1 nA, fast / low power
+     - Largest error, 10 pA to 1 uA, fast / low power
+   * - typ
+     - 0.14 / 0.13 mV
+     - 1.17 / 1.19 mV
+   * - ss_cold
+     - 0.07 / 0.06 mV
+     - 2.59 / 0.82 mV
+   * - ss_hot
+     - 0.09 / 0.19 mV
+     - 1.97 / 1.97 mV
+   * - ff_cold
+     - 0.13 / 0.12 mV
+     - 0.80 / 0.78 mV
+   * - ff_hot
+     - 0.32 / 0.49 mV
+     - 1.66 / 1.91 mV
+
+The model's fast-mode wake-up at 1 nA agrees with the transistors within 0.4 mV 20 us after
+enable. In low-power mode the transistors dip up to 5 mV below the settled level before they
+recover, which the first-order model does not follow, so its low-power wake-up at 1 nA reads up
+to 10 mV away. The model does not hold the state that a short gap between samples leaves on pd.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+   * - logsense_pr
+     - 90.4 um by 31.3 um
+   * - logsense_bias
+     - 95.2 um by 77.4 um
+
+.. image:: logsense_pr_layout.png
+
+.. image:: logsense_bias_layout.png
