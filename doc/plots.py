@@ -1,8 +1,4 @@
-"""Datasheet plots of logsense, drawn from the runs that `make plots` leaves in build/signoff.
-
-Writes doc/datasheet_transfer.png, doc/datasheet_bandwidth.png, doc/datasheet_noise.png and
-doc/datasheet_wake_up.png, and prints the figures that the datasheet quotes as name = value lines.
-"""
+"""Datasheet plots of logsense from the runs that `make plots` leaves in build/signoff."""
 
 import argparse
 import csv

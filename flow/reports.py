@@ -1,9 +1,6 @@
-"""Figures of the sequencer's routed layout, read from the flow's final reports.
+"""Figures of the sequencer's routed layout from the flow's final reports.
 
-The worst setup slack at the slow corner and the worst hold slack at the fast corner come from OpenSTA path reports
-that begin with the session's units. The violations add the detailed router's remaining DRC errors, the nets that
-break the antenna rules after routing, and the markers of the kit's KLayout deck on the final GDS. Any report that is
-missing, empty where it must not be, or not in the expected form stops the run with an error.
+A report that is missing, empty where it must not be, or not in the expected form stops the run.
 """
 
 import json

@@ -1,10 +1,6 @@
 `timescale 1ns / 1ps
 
-// Drives the channel model through the model bench's checks and prints one line a result: the
-// settled output on a grid of photocurrents in each mode ("transfer MODE CURRENT VOUT"), and a
-// wake-up from the bias-off state in each mode, the output every WAKE_SAMPLE from the start of its
-// record ("wake MODE TIME VOUT"). LOGSENSE_AFE_MEASURED holds the parameters that the bench took
-// from the block runs.
+// Channel model at the model bench's points, with the parameters of LOGSENSE_AFE_MEASURED
 module logsense_afe_model_tb;
 
     parameter real VDDA = 1.2;

@@ -48,14 +48,14 @@ sign-off, which adds DRC and LVS. The Run column names the configuration in sign
 | Photoreceptor phase margin, 1 nA to 1 uA, both modes | 45 degrees or more | 64.3 degrees | ff_cold | extracted | logsense, stability |
 | Buffer phase margin, 2 pF, both modes | 45 degrees or more | 84.7 degrees | ff_cold | extracted | logsense, stability |
 | Bias start-up to 5 % of the final current | 5 us | 1.93 us | ss_cold | extracted | logsense and logsense_bias, start_up |
-| Sample at valid against the settled output, two wake-ups | 5 mV | 0 mV | every corner | extracted | logsense, channel |
+| Sample at valid against the settled output, two fast wake-ups at the minimum wait | 5 mV | 0.093 mV | ss_cold | extracted | logsense, channel |
 | Five samples at valid against their straight-line fit | 15 mV | 0.27 mV | typ | extracted | logsense, channel_sweep |
 | Unknown outputs after reset, Icarus | 0 | 0 | one run | RTL | logsense, logic |
 | Failed checks of the sequencer bench around the model | 0 | 0 | one run | RTL and model | logsense, logic |
 | Model against transistors at 1 nA, both modes | 5 mV | 0.49 mV | ff_hot | extracted | logsense, model |
 | Model against transistors, 10 pA to 1 uA (stretch) | 20 mV | 2.59 mV | ss_cold | extracted | logsense, model |
-| Setup slack of the routed sequencer, slow corner, 5 % derate | 0 ns or more | 13.28 ns | slow | routed | logsense, flow |
-| Hold slack of the routed sequencer, fast corner, 5 % derate | 0 ns or more | 0.134 ns | fast | routed | logsense, flow |
+| Setup slack of the routed sequencer, slow corner, 5 % derate | 0 ns or more | 13.36 ns | slow | routed | logsense, flow |
+| Hold slack of the routed sequencer, fast corner, 5 % derate | 0 ns or more | 0.135 ns | fast | routed | logsense, flow |
 | Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | one run | routed | logsense, flow |
 
 The project adds rows of its own to the same configuration. The channel bench also takes two
