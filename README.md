@@ -163,7 +163,7 @@ The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with its Icarus 
 library, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest,
 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds each
-row not yet met and each part not built yet.
+row not yet met and each part still to be built. It is empty now.
 
 Run the whole channel at typ, with the sequencer co-simulated, and print its five samples from
 100 pA to 1 uA:
