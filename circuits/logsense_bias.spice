@@ -2,7 +2,7 @@
 
 .subckt logsense_bias vdda vss en mode ready ib_pr ib_buf iref vmid
 
-* enable and mode inverters
+* enable and mode inverters, minimum size, as they drive only switch gates
 Xenable_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xenable_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmode_n mode_b mode vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -41,13 +41,14 @@ Xm4_2 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u 
 Xcore_enable gate_p en core_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short device, cuts m2 leakage while disabled
 
 * rails while disabled
+* Small 0.5 um clamps, off in operation, so they add little load to the core gates.
 Xgate_n_off gate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xgate_p_off gate_p en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up
 * Current is injected into gate_n. m3 then still carries only what m2 draws at that gate_n, so the
 * comparator trips at the same gate_n with or without injection, and above it the core rises on its own.
-Xstart_enable start_supply en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstart_enable start_supply en_b vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch, far wider than Xstart
 Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow, about 0.6 uA of injection
 
 * ready comparator
@@ -57,10 +58,11 @@ Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.
 Xcopy compare gate_p vdda vdda sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of m3
 Xsense compare gate_n vss vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; trips at 0.55 to 0.7 of the final current
 Xhold compare gate_n hold_source vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; doubles sense once ready, for hysteresis
-Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum switch under Xhold
 Xcompare_on compare en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds not ready while disabled
 Xdetect detect compare vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold tracks gate_n
 Xdetect_load detect gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, no current once ready
+* ready buffer, minimum logic
 Xready_b_n ready_b detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xready_b_p ready_b detect vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xready_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,7 +84,7 @@ Xpr_fast07 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.
 Xpr_fast08 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xpr_fast09 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xpr_fast10 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_switch pr_common mode pr_fast_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpr_switch pr_common mode pr_fast_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch in the legs' drain
 
 * ib_buf source
 Xbuf_low ib_buf gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, 50 nA
@@ -96,7 +98,7 @@ Xbuf_fast6 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.
 Xbuf_fast7 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbuf_fast8 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbuf_fast9 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch in the legs' drain
 
 * iref sink
 * Five m1 units in series carry a tenth of m1's current and shield the bottom units from the

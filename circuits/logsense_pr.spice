@@ -61,9 +61,9 @@ Xnulling_10 nulling_9 stage1 vss rhigh w=0.5u l=20u
 Xnulling_fast_1 zero nulling_fast_1 vss rhigh w=0.5u l=20u
 Xnulling_fast_2 nulling_fast_1 nulling_fast_2 vss rhigh w=0.5u l=20u
 Xnulling_fast_3 nulling_fast_2 fast vss rhigh w=0.5u l=20u
-Xmode_switch fast mode stage1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmode_switch fast mode stage1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch, a few kohm beside 163 kohm
 
-* enable and ready inverters
+* enable and ready inverters, minimum size, as they drive only switch gates
 Xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xen_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xready_n ready_b ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -73,6 +73,6 @@ Xready_p ready_b ready vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * vlog stays at vss until ready, so pd always charges towards vref from below. The switch sinks the 2 uA
 * output-stage current with a few millivolts.
 Xhold_vlog vlog ready_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xhold_vref vref en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbias_off ib_pr en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhold_vref vref en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, little charge into vref
+Xbias_off ib_pr en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, carries no current
 .ends logsense_pr
