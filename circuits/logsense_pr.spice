@@ -61,7 +61,7 @@ Xnulling_10 nulling_9 stage1 vss rhigh w=0.5u l=20u
 Xnulling_fast_1 zero nulling_fast_1 vss rhigh w=0.5u l=20u
 Xnulling_fast_2 nulling_fast_1 nulling_fast_2 vss rhigh w=0.5u l=20u
 Xnulling_fast_3 nulling_fast_2 fast vss rhigh w=0.5u l=20u
-Xmode_switch fast mode stage1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch, a few kohm beside 163 kohm
+Xmode_switch fast mode stage1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch, far below 163 kohm when on
 
 * enable and ready inverters, minimum size, as they drive only switch gates
 Xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
