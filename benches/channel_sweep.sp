@@ -23,8 +23,8 @@ Vmode_request mode_request_source 0 {vdd}
 Rmode_request mode_request_source mode_req 1k
 
 * The wait is set for the darkest case, whose wake-up to 5 mV at 100 pA takes 173 us at typ and
-* 202 us at ss_hot in fast mode (runs/wake_up_pair.txt), so one setting serves every light level. Five channels share the sequencer's pins,
-* each at one photocurrent, and each takes its one sample.
+* 202 us at ss_hot in fast mode (runs/wake_up_pair.txt), so one setting serves every light level.
+* Five channels share the sequencer's pins, each at one photocurrent, and each takes its one sample.
 Xsequencer clk rst_n start mode_req bias_en mode valid vddd 0 logsense_sequencer wait_cycles=300
 
 Xafe1 vdda 0 pd1 vout1 bias_en mode logsense_afe

@@ -29,7 +29,6 @@ Bphoto pd 0 I = pow(10, v(decade))
 * the loop had settled and read about 15 mV high.
 dc Vdecade -7 -9 -0.25
 meas dc output_1n find v(vout) at=-9
-meas dc ready_v find v(xafe.xblocks.ready) at=-9
 let vout_mv = output_1n * 1000
 print vout_mv
 .endc

@@ -34,8 +34,8 @@ set wr_singlescale
 set wr_vecnames
 save vlog feedback vout buffer_feedback i(Vprobe) i(Vprobe_buffer)
 
-* Each mode starts from a fresh operating point. From the fast-mode solution the low-power point
-* converged at ss_cold only by ngspice's transient fallback.
+* Each mode starts from a reset circuit. When the mode source was only lowered after the fast runs,
+* the low-power point converged at ss_cold only by ngspice's transient fallback.
 foreach level 1 0
   alterparam fast = $level
   if $level = 1
