@@ -73,20 +73,20 @@ foreach level 1 0
   let slope_factor = (feedback_100n - feedback_1n) / (2 * 2.302585093 * thermal)
   print slope_factor
 
-  * Output level at the nominal iref of 10 nA as a share of vdda, and at 1 nA in millivolts
-  meas dc output_10n find v(vout) at=-8
-  meas dc output_1n find v(vout) at=-9
-  meas dc supply_10n find v(vdda) at=-8
-  let level_ratio = output_10n / supply_10n
-  let level_1n_mv = output_1n * 1000
-  print level_ratio level_1n_mv
-
   * iref as the photocurrent at which vlog crosses vmid
   * Mfb and Mref match and their sources sit at pd and vref, which the loop holds together, so
   * the crossing lies at iref less the dark current (10 pA at most).
   meas dc iref_decade when v(xafe.vlog)=v(xafe.xblocks.vmid)
   let iref_na = exp(2.302585093 * iref_decade) / 1n
   print iref_na
+
+  * output level at iref as a share of vdda, and at 1 nA in millivolts
+  meas dc output_iref find v(vout) at=$&iref_decade
+  meas dc supply_iref find v(vdda) at=$&iref_decade
+  meas dc output_1n find v(vout) at=-9
+  let level_ratio = output_iref / supply_iref
+  let level_1n_mv = output_1n * 1000
+  print level_ratio level_1n_mv
 
   * headroom Vds - Vdsat at both ends of the range
   let buffer_tail = 1000 * (@n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vds] - @n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vdss])

@@ -248,25 +248,25 @@ reference. A fixed reference would read a supply step from 1.08 V to 1.32 V as a
 of light.
 
 iref and the level are untrimmed, and they move by about half a decade over process and
-temperature. The table gives them at each corner in fast mode (transfer, extracted). Low-power
-mode sits up to 2.1 mV higher.
+temperature. The table gives them at each corner in fast mode (transfer, extracted). In low-power
+mode the level at iref sits up to 2.7 mV higher.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - iref
-     - Level ratio L at iref
+     - Level ratio L, output at iref over vdda
      - Output at 1 nA
      - Slope
    * - typ
      - 9.7 nA
-     - 0.585
+     - 0.584
      - 627 mV
      - 74.6 mV/decade
    * - ss_cold
      - 5.7 nA
-     - 0.597
+     - 0.582
      - 579 mV
      - 64.6 mV/decade
    * - ss_hot
@@ -276,18 +276,18 @@ mode sits up to 2.1 mV higher.
      - 82.3 mV/decade
    * - ff_cold
      - 12.0 nA
-     - 0.581
+     - 0.585
      - 697 mV
      - 70.1 mV/decade
    * - ff_hot
      - 21.5 nA
-     - 0.565
+     - 0.587
      - 658 mV
      - 87.4 mV/decade
 
 Worked example at typ. The ADC is referenced to vdda = 1.20 V and reads vout = 627 mV, a ratio of
-0.5225. The level at iref is 0.585 vdda, so the reading lies 0.0625 vdda = 75.0 mV below it, which
-is 75.0 / 74.6 = 1.005 decades below iref. The light is 9.7 nA x 10^-1.005 = 0.96 nA. With a
+0.5225. The level at iref is 0.584 vdda, so the reading lies 0.0615 vdda = 73.8 mV below it, which
+is 73.8 / 74.6 = 0.99 decade below iref. The light is 9.7 nA x 10^-0.99 = 1.0 nA. With a
 10-bit ADC the code is 535, and one code is 1.17 mV, or 3.7 % of light.
 
 Bandwidth and noise

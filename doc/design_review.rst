@@ -49,9 +49,9 @@ from its schematic.
    * - R5
      - A pending start with the other mode would change the bias legs under a running channel.
      - Broke the sequencer's mode rule
-     - A pending start with the other mode drops bias_en for at least one clock before the mode
-       changes. A wait of zero counts as one.
-     - Icarus sequence test (``make logic-sequence``): failures = 0, with mode checked on every clock
+     - A pending start with the other mode drops bias_en for two clocks, and the mode changes in
+       the clock between. A wait below the mode's minimum counts as the minimum.
+     - logic (``make logic``): failures = 0, with mode checked on every clock
    * - R6
      - The slope factor was taken from a short device, not from Mfb.
      - Cost log_slope margin
@@ -60,8 +60,9 @@ from its schematic.
    * - R7
      - A model with its level from vmid and its slope from four decades reads about 2 mV low at 1 nA.
      - Costs model_agreement margin
-     - The model will take its level at iref and its slope from the decades around 1 nA.
-     - Not built yet, listed in signoff/pending
+     - The model takes its level at iref from the photoreceptor's own transfer run and its slope
+       from the decades around 1 nA, and the model bench prints each error term.
+     - model, extracted: error at 1 nA 0.14 mV at typ, worst 0.49 mV at ff_hot
    * - R8
      - A sourced ib_pr needs a turnaround branch that the current budget does not hold.
      - Cosmetic, costs current
@@ -80,9 +81,10 @@ from its schematic.
        of light to an ADC with a fixed reference.
      - Misleads the user
      - The port description states that vout is relative to vdda and that the ADC must use vdda as
-       its reference, and the datasheet will repeat it. transfer prints the level at iref divided by
+       its reference, and the datasheet repeats it. transfer prints the output at iref divided by
        vdda.
-     - transfer: level_ratio 0.585 (0.597 at ss_cold, 1.08 V, and 0.565 at ff_hot, 1.32 V)
+     - transfer, extracted, the output at iref over vdda in fast mode: level_ratio 0.584 at typ,
+       0.582 to 0.587 over the five corners
    * - S3
      - Slope, deviation and both bandwidth rows are specified on extracted transistors, but every row
        is judged on the schematic in the configuration of kind models.
