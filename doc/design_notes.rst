@@ -198,10 +198,10 @@ to other samples. The offset bench now sweeps the photocurrent down from 100 nA 
 point at 1 nA starts from its neighbour, and no sample at ss_cold falls back (offset, ss_cold,
 sigma 4.75 mV, against 6.2 to 8.0 mV in the runs with fallbacks). The transfer bench read its
 headroom at two extra operating points, one of which fell back at ss_cold. It now takes Vds and
-Vdsat from the sweep itself. The channel bench still starts from a transient operating point at
-ss_cold, with the channel disabled and its amplifier nodes left without a bias current, and signoff
-notes it. Its sample is taken 20 us later against a second channel from the same start, and both
-read the same at every corner.
+Vdsat from the sweep itself. The channel bench then still started from a transient operating point
+at ss_cold, with the channel disabled and its amplifier nodes left without a bias current, and
+signoff noted it. In the CI run after the minimum waits came in, its operating point converged by
+gmin stepping at every corner and no run of signoff/logsense.toml fell back.
 
 Planted Miller fault no longer caught
 -------------------------------------

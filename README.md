@@ -60,8 +60,9 @@ sign-off, which adds DRC and LVS. The Run column names the configuration in sign
 
 The project adds rows of its own to the same configuration. The channel bench also takes two
 wake-ups in low-power mode at the minimum wait, the second after the shortest gap, and holds each
-sample within 5 mV of the settled output (channel_low_power, 1.87 mV at ss_hot). Every transistor that sets an operating
-window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both modes, and the smallest
+sample within 5 mV of the settled output (channel_low_power, 1.87 mV at ss_hot). Every transistor
+that sets an operating window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both
+modes, and the smallest
 margin is 63.2 mV, on the buffer tail at ss_hot. The feedback device stays in weak inversion at
 1 uA, with an inversion coefficient of 0.020 or less (0.1 is the row's bound). Both come from the
 transfer bench.
@@ -183,7 +184,7 @@ Longer runs outside CI record their results in runs/:
 |---|---|---|
 | `make skewed-transfer` | transfer at the skewed process corners at 1.08 V | runs/skewed_transfer.txt |
 | `make crossed-corners` | transfer, bandwidth, start_up, wake_up and stability at the crossed corners of tests/cases/crossed_corners.toml | runs/crossed_corners.txt |
-| the `signoff sim` commands listed in the record | two wake-ups with a gap and the dark wake-up, both modes, five corners, on tests/cases/wake_up_pair.toml | runs/wake_up_pair.txt |
+| the `signoff sim` commands listed in the record | two wake-ups with a gap at the five corners, and the dark wake-up at typ and ss_hot, both modes, on tests/cases/wake_up_pair.toml | runs/wake_up_pair.txt |
 | `make model-parameters` | the model bench at the five corners | rtl/logsense_afe_model_corners.svh |
 | `make plots` | the datasheet's benches, then doc/plots.py, which needs matplotlib | doc/datasheet_*.png |
 
@@ -196,7 +197,7 @@ Longer runs outside CI record their results in runs/:
 | benches | one ngspice deck a bench, the photodiode and pin-driver models, the sequencer's co-simulation wrapper, and the measurement script |
 | rtl | the sequencer, its d_cosim shell, the real-number model and its corner parameters |
 | flow | the OpenROAD flow script of the sequencer, its configuration, constraints and report reader |
-| runs | results of the longer runs outside CI, each with the target that generated it |
+| runs | results of the longer runs outside CI, each naming what generated it |
 | signoff | the configurations of the channel and of each drawn cell, the copied locked limits and the pending list |
 | tests | unit tests, Icarus testbenches, planted faults and project-written cases |
 | doc | datasheet, design review, design notes, and the plots with their script |
