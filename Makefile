@@ -147,7 +147,7 @@ MODEL_RUNS = $(BUILD)/signoff/model-parameters
 .PHONY: model-parameters
 
 # parameter sets of every locked corner from the model bench's runs, committed in rtl/
-model-parameters:
+model-parameters: layout
 	$(SIGNOFF) sim signoff/logsense.toml model -j 2 --out $(MODEL_RUNS)
 	$(PYTHON) benches/model_corners.py $(MODEL_RUNS)/spec/model --limits signoff/logsense.limits.toml \
 		--output rtl/logsense_afe_model_corners.svh

@@ -22,6 +22,8 @@ Xbuf_load ib_buf_load ib_buf_load 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.
 Vvref iref 0 0.5
 Cwire_vmid vmid 0 8f
 Cwire_ready ready 0 5f
+Cwire_ib_pr ib_pr 0 6f
+Cwire_ib_buf ib_buf 0 6f
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ Xen_driver en_source en vddd 0 pin_driver
 Vinput input 0 dc {fast ? level_fast : level_low_power} ac 0
 Xbuffer buffer_supply 0 input vout vout ib_buf en logsense_buf
 Iib_buf vdda ib_buf {fast ? ib_buf_fast : ib_buf_low_power}
+Cwire_ib_buf ib_buf 0 6f
 Cwire_vout vout 0 10f
 Cadc vout 0 2p
 

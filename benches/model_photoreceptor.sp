@@ -17,6 +17,10 @@ Xphotoreceptor vdda 0 pd vlog vlog vmid vref ib_pr en ready mode logsense_pr
 Vvmid vmid 0 {fast ? vmid_fast : vmid_low_power}
 Iiref vref 0 {fast ? iref_fast : iref_low_power}
 Iib_pr ib_pr 0 {fast ? ib_pr_fast : ib_pr_low_power}
+* wire loads of the analog top
+Cwire_pd pd 0 5f
+Cwire_vref vref 0 5f
+Cwire_ib_pr ib_pr 0 6f
 Cwire_vlog vlog 0 10f
 
 * next stage

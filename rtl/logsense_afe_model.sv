@@ -14,8 +14,8 @@ module logsense_afe_model #(
     parameter real SLOPE_FACTOR = 1.289,                 // n of the feedback device
     parameter real TEMPERATURE = 27.0,                   // C, die
     parameter real DARK_CURRENT_85C = 10e-12,            // A, halves every 10 C
-    parameter real LEAKAGE_FAST = 0.099e-12,             // A, at pd besides the photodiode
-    parameter real LEAKAGE_LOW_POWER = 0.639e-12,        // A
+    parameter real LEAKAGE_FAST = 0.089e-12,             // A, at pd besides the photodiode
+    parameter real LEAKAGE_LOW_POWER = 0.638e-12,        // A
     parameter real LEVEL_RATIO_FAST = 0.5803,            // settled vlog at IREF over vdda
     parameter real LEVEL_RATIO_LOW_POWER = 0.5799,
 
@@ -31,7 +31,7 @@ module logsense_afe_model #(
 
     // photoreceptor pole at 1 nA, tau = C n Ut / I
     parameter real CAPACITANCE_FAST = 0.2574e-12,        // F
-    parameter real CAPACITANCE_LOW_POWER = 0.2211e-12,   // F
+    parameter real CAPACITANCE_LOW_POWER = 0.2209e-12,   // F
 
     // wake-up
     parameter real REFERENCE_TAU = 0.470e-6,             // s, vmid after en
