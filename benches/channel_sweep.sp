@@ -4,6 +4,12 @@ logsense whole channel over four decades, one sample at each current
 .include benches/photodiode.spice
 .include benches/sequencer.spice
 
+* sequencer RTL built for the 1 MHz bench clock
+* d_cosim only warns when the .vvp is missing and then holds every output low, so make rtl must run
+* first. The 200 ps delay stands for a kit flip-flop's clock-to-output time.
+.model sequencer_rtl d_cosim simulation="ivlng" delay=200p
++ sim_args=["$ROOT/build/logsense_seq_cosim_1000ns.vvp"]
+
 .param vdd=1.2
 
 * supplies
@@ -25,7 +31,22 @@ Rmode_request mode_request_source mode_req 1k
 * The wait is set for the darkest case, whose wake-up to 5 mV at 100 pA takes 173 us at typ and
 * 202 us at ss_hot in fast mode (runs/wake_up_pair.txt), so one setting serves every light level.
 * Five channels share the sequencer's pins, each at one photocurrent, and each takes its one sample.
-Xsequencer clk rst_n start mode_req bias_en mode valid vddd 0 logsense_sequencer wait_cycles=300
+Xsequencer clk rst_n start mode_req bias_en mode valid
++ slope_trim5 slope_trim4 slope_trim3 slope_trim2 slope_trim1 slope_trim0
++ level_trim4 level_trim3 level_trim2 level_trim1 level_trim0 vddd 0 logsense_sequencer wait_cycles=300
+
+* Trim codes at their mid-code, each with its wire load. The analog top does not take them yet.
+Cslope_trim5 slope_trim5 0 5f
+Cslope_trim4 slope_trim4 0 5f
+Cslope_trim3 slope_trim3 0 5f
+Cslope_trim2 slope_trim2 0 5f
+Cslope_trim1 slope_trim1 0 5f
+Cslope_trim0 slope_trim0 0 5f
+Clevel_trim4 level_trim4 0 5f
+Clevel_trim3 level_trim3 0 5f
+Clevel_trim2 level_trim2 0 5f
+Clevel_trim1 level_trim1 0 5f
+Clevel_trim0 level_trim0 0 5f
 
 Xafe1 vdda 0 pd1 vout1 bias_en mode logsense_afe
 Cadc1 vout1 0 2p

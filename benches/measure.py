@@ -231,6 +231,50 @@ def run_settle(arguments):
     return [(name, settle)]
 
 
+# step
+
+def step_response(times, signal, start, stop, band, name="data"):
+    """Settling time in us and the largest excursion past the final value in mV, for a step at start.
+
+    The final value is the last sample at or before stop and the initial value the last sample at
+    or before start. The excursion counts only the far side of the final value, below it after a
+    fall and above it after a rise, and is zero when the signal never passes it.
+    """
+    for earlier, later in zip(times, times[1:]):
+        if later < earlier:
+            raise MeasureError(f"{name}: time falls from {earlier:g} to {later:g} s")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"{name}: start {start:g} s and stop {stop:g} s do not lie in order inside "
+                           f"the record, {times[0]:g} to {times[-1]:g} s")
+    window = [index for index, time in enumerate(times) if start <= time <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"{name}: {len(window)} samples from start to stop, at least 2 needed")
+    initial = signal[max(index for index, time in enumerate(times) if time <= start)]
+    final = signal[window[-1]]
+    # A step smaller than the band has no direction to judge the excursion by.
+    if abs(final - initial) <= band:
+        raise MeasureError(f"{name}: the signal moves {1e3 * (final - initial):.4g} mV from start to stop, "
+                           f"not more than the band of {1e3 * band:.4g} mV")
+    direction = 1.0 if final > initial else -1.0
+    beyond = max(0.0, max(direction * (signal[index] - final) for index in window))
+    settle = settling_time([times[index] for index in window], [signal[index] for index in window],
+                           start, band, name)
+    return settle, 1e3 * beyond
+
+
+def run_step(arguments):
+    name = check_figure_name(arguments.name)
+    for option, value in (("--start", arguments.start), ("--stop", arguments.stop), ("--band", arguments.band)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{option} {value} is not finite")
+    if arguments.band <= 0:
+        raise MeasureError(f"--band {arguments.band:g} is not positive")
+    table = Table(arguments.file)
+    settle, beyond = step_response(table.column(arguments.time), table.column(arguments.signal),
+                                   arguments.start, arguments.stop, arguments.band, arguments.file)
+    return [(f"{name}_settle_us", settle), (f"{name}_beyond_mv", beyond)]
+
+
 # noise shares
 
 def read_noise_totals(name, prefix):
@@ -350,6 +394,16 @@ def parser():
     settle.add_argument("--name", required=True)
     settle.add_argument("--time", default="time", metavar="COLUMN")
     settle.set_defaults(run=run_settle)
+
+    step = commands.add_parser("step", help="settling time and excursion past the final value after a step")
+    step.add_argument("file", metavar="FILE")
+    step.add_argument("--signal", required=True, metavar="COLUMN")
+    step.add_argument("--start", required=True, type=float, metavar="SECONDS", help="time of the step")
+    step.add_argument("--stop", required=True, type=float, metavar="SECONDS", help="end of the step's window")
+    step.add_argument("--band", required=True, type=float, metavar="VOLTS", help="absolute band around the final value")
+    step.add_argument("--name", required=True)
+    step.add_argument("--time", default="time", metavar="COLUMN")
+    step.set_defaults(run=run_step)
 
     shares = commands.add_parser("shares", help="shares of the output noise power by block")
     shares.add_argument("file", metavar="FILE")

@@ -12,7 +12,7 @@ Vmode mode_source 0 {vdd*fast}
 Xen_driver en_source en vddd 0 pin_driver
 Xmode_driver mode_source mode vddd 0 pin_driver
 
-Xbias vdda 0 en mode ready ib_pr ib_buf iref vmid logsense_bias
+Xbias vdda 0 en mode ready ib_pr ib_buf iref vmid ib_tc logsense_bias
 
 * next stages
 Vib_pr_sense ib_pr_load ib_pr 0
@@ -24,6 +24,8 @@ Cwire_vmid vmid 0 8f
 Cwire_ready ready 0 5f
 Cwire_ib_pr ib_pr 0 6f
 Cwire_ib_buf ib_buf 0 6f
+* ib_tc carries only its wire load, as in the analog top
+Cwire_ib_tc ib_tc 0 6f
 
 .control
 set num_threads=1

@@ -9,6 +9,10 @@ Bdark pd vss I = 10p*pow(2, (temper - 85)/10)
 * leaks 60 pA at 27 C and 240 pA at 85 C in reverse, which would swamp the specified dark current.
 Dclamp vss pd clamp_junction
 .model clamp_junction d is=1e-18 n=1
+* ngspice puts its gmin across every diode, 0.4 to 0.7 pA at the 0.4 to 0.7 V that pd sits at. Bgmin
+* returns that current at the default gmin of 1e-12 S, which no configuration changes. A behavioural
+* clamp without the diode left the operating points of some mismatch samples unconverged.
+Bgmin vss pd I = 1e-12 * v(pd, vss)
 .ends photodiode
 
 * Shot noise of the photocurrent and dark current for .noise

@@ -1,26 +1,40 @@
 Start-up of logsense_bias from enable and from a supply ramp
 
+.include circuits/logsense_afe.spice
+.include benches/photodiode.spice
 .include benches/driver.spice
 
-* One bias generator with stand-ins for its loads. Every output current passes a 0 V sense source.
+* One bias generator with the blocks it feeds, connected as in logsense_blocks of the analog top and
+* with its wire loads. Each bias output passes a 0 V sense source, which logsense_blocks has no room
+* for, so the connections are repeated here and must follow any change there.
 .subckt start_up_case vdda en_source mode_source ready vmid
 Xen_driver en_source en vdda 0 pin_driver
 Xmode_driver mode_source mode vdda 0 pin_driver
 Vsupply_sense vdda block_supply dc 0
-Xbias block_supply 0 en mode ready ib_pr ib_buf iref vmid logsense_bias
+Xbias block_supply 0 en mode ready bias_ib_pr bias_ib_buf bias_iref vmid ib_tc logsense_bias
+Vpr_sense ib_pr bias_ib_pr dc 0
+Vbuf_sense bias_ib_buf ib_buf dc 0
+Vref_sense vref bias_iref dc 0
 
-* photoreceptor amplifier reference diode
-Xpr_load pr_load pr_load vdda vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vpr_sense pr_load ib_pr dc 0
+* channel on a 10 nA photocurrent, feedback ports closed as in logsense_afe
+Xphotoreceptor vdda 0 pd vlog vlog vmid vref ib_pr en ready mode logsense_pr
+Xbuffer vdda 0 vlog vout vout ib_buf en logsense_buf
+Xphotodiode pd 0 photodiode
+Iphoto pd 0 10n
+Cadc vout 0 2p
 
-* buffer tail reference diode
-Vbuf_sense ib_buf buf_load dc 0
-Xbuf_load buf_load buf_load 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* replica device and vmid load
-Vref_sense vref iref dc 0
-Xref_load vdda vmid vref 0 sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-Xvmid_load vmid 0 cap_cmim w=3.65u l=3.65u
+* wire loads of logsense_blocks
+Cwire_pd pd 0 5f
+Cwire_vlog vlog 0 10f
+Cwire_vmid vmid 0 8f
+Cwire_vref vref 0 5f
+Cwire_ib_pr ib_pr 0 6f
+Cwire_ib_buf ib_buf 0 6f
+Cwire_ib_tc ib_tc 0 6f
+Cwire_ready ready 0 5f
+Cwire_vout vout 0 10f
+Cwire_en en 0 12f
+Cwire_mode mode 0 12f
 .ends start_up_case
 
 * supplies

@@ -9,7 +9,7 @@
 * Wire loads are estimates for a 120 um by 80 um floorplan with the blocks abutted.
 .subckt logsense_blocks vdda vss pd vlog pr_feedback vout buffer_feedback en mode
 Xphotoreceptor vdda vss pd vlog pr_feedback vmid vref ib_pr en ready mode logsense_pr
-Xbias vdda vss en mode ready ib_pr ib_buf vref vmid logsense_bias
+Xbias vdda vss en mode ready ib_pr ib_buf vref vmid ib_tc logsense_bias
 Xbuffer vdda vss vlog buffer_feedback vout ib_buf en logsense_buf
 
 * wire loads
@@ -19,6 +19,7 @@ Cwire_vmid vmid vss 8f
 Cwire_vref vref vss 5f
 Cwire_ib_pr ib_pr vss 6f
 Cwire_ib_buf ib_buf vss 6f
+Cwire_ib_tc ib_tc vss 6f
 Cwire_ready ready vss 5f
 Cwire_vout vout vss 10f
 Cwire_en en vss 12f

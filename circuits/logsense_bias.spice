@@ -1,6 +1,6 @@
 * Bias generator of the logsense front end
 
-.subckt logsense_bias vdda vss en mode ready ib_pr ib_buf iref vmid
+.subckt logsense_bias vdda vss en mode ready ib_pr ib_buf iref vmid ib_tc
 
 * enable and mode inverters, minimum size, as they drive only switch gates
 Xenable_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -99,6 +99,10 @@ Xbuf_fast7 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.
 Xbuf_fast8 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbuf_fast9 buf_fast_drain gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch in the legs' drain
+
+* ib_tc source
+* One mode-independent unit. The temperature-correction stage scales its own copy with the mode.
+Xtc ib_tc gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, 50 nA
 
 * iref sink
 * Five m1 units in series carry a tenth of m1's current and shield the bottom units from the

@@ -16,11 +16,14 @@ Xreplica vdda vmid vref vss sg13_lv_nmos w=11.6u l=0.18u ng=4 as=2.204p ad=3.074
 Xcf feedback pd cap_cmim w=13u l=13u
 
 * amplifier bias, ib_pr sunk by the bias generator
-* Bias, tail and load are drawn interdigitated in 4 um fingers, so each has two or four fingers.
+* Bias, tail and load share one row of 4 um fingers in common centroid, so each has two or four.
 * wide for a saturation voltage near 0.1 V, the tail's limit at 1.08 V
 Xbias ib_pr ib_pr vdda vdda sg13_lv_pmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * tail equal to ib_pr, 1 uA in fast mode, which keeps the pair's source-gate drop low enough
 Xtail tail ib_pr vdda vdda sg13_lv_pmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* end dummies of the mirror row, off, with their inner diffusions shared with Xbias
+Xmirror_dummy_1 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmirror_dummy_2 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, pd on the inverting side, in its own well tied to the tail
 * Kept at 4 um2 each. A 20 um2 pair coupled 70 mV into the 10 nA vref node while pd charged at wake-up.
@@ -73,6 +76,8 @@ Xready_p ready_b ready vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * vlog stays at vss until ready, so pd always charges towards vref from below. The switch sinks the 2 uA
 * output-stage current with a few millivolts.
 Xhold_vlog vlog ready_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xhold_vref vref en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, little charge into vref
+* Thick oxide for the vref hold. No thin-oxide switch came below 60 pA at ff_hot. Longer ones have
+* the lower threshold and leak more, and four minimum devices in series still leak 63 to 71 pA.
+Xhold_vref vref en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.4 pA at ff_hot
 Xbias_off ib_pr en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, carries no current
 .ends logsense_pr

@@ -10,6 +10,10 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/logsense_seq.sv
 export SDC_FILE           = $(FLOW_DIR)/logsense_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The minimum waits are counted in clocks of this period, which must be the constraints' clk_period.
+# flow/run.sh compares the two with flow/period.py before synthesis and stops when they differ.
+export VERILOG_TOP_PARAMS = CLOCK_PERIOD_NS 20
+
 # repair and report at both corners, not the platform's typical one alone
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

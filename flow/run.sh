@@ -27,6 +27,11 @@ fail() {
     exit 1
 }
 
+# The design's CLOCK_PERIOD_NS from config.mk and the clock period of the constraints must agree, since the
+# minimum waits are counted in clocks of the parameter. period.py reads both and fails when they differ.
+python3 "$root/flow/period.py" "$root/flow/config.mk" "$root/flow/logsense_seq.sdc" > /dev/null \
+    || { echo "flow: CLOCK_PERIOD_NS and the clock period of flow/logsense_seq.sdc differ or can't be read" >&2; exit 1; }
+
 find "$work" -mindepth 1 -delete
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish > "$log" 2>&1 \
     || fail "the ORFS flow stopped"

@@ -234,7 +234,7 @@ P_EAST_TIE = ARRAY_RIGHT + 0.85
 # multiply the coupling of its input and output
 TRUNK_NETS = ["gate_n", "gate_p", "core_drain", "hold_source", "compare", "ib_buf", "pr_common", "detect",
               "pr_fast_drain", "buf_fast_drain", "ib_pr", "en_b", "mode_b", "ready_b", "ready", "en",
-              "mode"]
+              "mode", "ib_tc"]
 TRUNK_X0 = P_EAST_TIE + 1.6
 TRUNK = {net: TRUNK_X0 + TRACK * k for k, net in enumerate(TRUNK_NETS)}
 RIGHT = TRUNK_X0 + TRACK * len(TRUNK_NETS) + 0.3
@@ -388,7 +388,7 @@ via(1, core_bar_x, head_y["north"])
 
 # PMOS array, two rows of mirror units on gate_p, m3 and m4 crossed in the middle columns
 
-P_TRACKS = {"north": ["vdda", "detect", "gate_n", "buf_fast_drain", "compare"],
+P_TRACKS = {"north": ["vdda", "detect", "gate_n", "buf_fast_drain", "compare", "ib_tc"],
             "south": ["vdda", "gate_n", "ib_buf", "buf_fast_drain"]}
 P_TOP_TIE = N_SOUTH_TIE - 1.8
 P_WEST_TIE = EAST_TIE + 1.3
@@ -412,16 +412,18 @@ for c in range(11):
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "buf_fast_drain", "bar")
 row = p_rows["north"]
 for c in range(11):
-    if c in (0, 8, 9, 10):
+    if c in (0, 9, 10):
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "vdda", "dummy")
     elif c == 4:
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "gate_n", "bar")       # m4
     elif c == 5:
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "bar", "bar")          # m3
     elif c == 6:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "detect", "bar")       # detect_load
+        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "ib_tc", "bar")        # tc, beside buf_low in the row below
     elif c == 7:
         row.add(PMOS, 0.5, 2, COLUMN_X[c], "vdda", "compare", "bar")    # copy
+    elif c == 8:
+        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "detect", "bar")       # detect_load
     else:
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "buf_fast_drain", "bar")
 for row in p_rows.values():
@@ -532,7 +534,7 @@ for (row_name, net), (y, xs) in tracks.items():
         wire(2, min(xs), y, max(xs), y)
 
 # Metal3 trunks, the pins among them run down to the south edge
-PINS = ("ib_pr", "ib_buf", "en", "mode", "ready")
+PINS = ("ib_pr", "ib_buf", "en", "mode", "ready", "ib_tc")
 for net, x in TRUNK.items():
     ys = [y for n, y in trunk_taps if n == net]
     for y in ys:

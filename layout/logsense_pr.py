@@ -227,7 +227,9 @@ ex, ey = 28.5, 5.5
 device("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, ex, ey - 2.5)
 device("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex + 1.5, ey - 2.5)
 device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex, ey)
-device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ex - 1.3, ey)
+# thick-oxide hold switch, its oxide 0.27 um or more from the thin devices and the ring
+hx, hy = 25.9, 5.2
+device("nmosHV", {"w": "0.3u", "l": "1u", "ng": "1"}, hx, hy)
 box(POLY, ex + 0.34, ey - 1.5, ex + 0.47, ey)
 box(POLY, ex + 0.34, ey - 0.9, ex + 0.86, ey - 0.6)
 poly_contact(ex + 0.71, ey - 0.75)
@@ -238,14 +240,14 @@ via(1, ex + 3.1, ey - 0.8)
 wire(2, ex + 3.1, ey - 0.8, ex + 3.1, 0.3)
 port("en", 2, ex + 2.95, 0.3, ex + 3.25, 1.0)
 wire(1, ex + 0.15, ey - 1.5, ex + 0.15, ey + 0.25, 0.16)
-box(POLY, ex - 0.96, ey - 0.65, ex - 0.83, ey)
-poly_contact(ex - 0.9, ey - 0.5)
-wire(1, ex - 0.9, ey - 0.5, ex + 0.15, ey - 0.5, 0.3)
-via(1, ex - 1.15, ey + 0.25)
-wire(2, x1 + 8.4, ey + 0.25, ex - 1.15, ey + 0.25, 0.4)
+box(POLY, hx + 0.34, hy - 0.6, hx + 1.34, hy - 0.1)
+poly_contact(hx + 0.84, hy - 0.45)
+wire(1, hx + 0.84, hy - 0.45, ex + 0.15, hy - 0.45, 0.3)
+via(1, hx + 0.15, hy + 0.15)
 via(2, x1 + 8.4, ey + 0.25)
+box(METAL[2], x1 + 8.2, y1 + 2.0, hx + 0.35, ey + 0.45)
 substrate_tie(ex - 1.5, ey + 1.2, ex + 1.0, ey + 1.7)
-wire(1, ex - 0.64, ey + 0.25, ex - 0.64, ey + 1.45, 0.16)
+wire(1, hx + 1.53, hy + 0.15, hx + 1.53, ey + 1.45, 0.16)
 wire(1, ex + 0.66, ey + 0.25, ex + 0.66, ey + 1.45, 0.16)
 well_tie(ex - 0.6, ey - 4.3, ex + 2.6, ey - 3.3)
 wire(1, ex + 0.66, ey - 3.5, ex + 0.66, ey - 2.0, 0.16)
@@ -299,35 +301,40 @@ wire(2, xd + 1.53, y4 + 0.5, 47.5, y4 + 0.5, 0.4)
 
 substrate_ring(x4 - 1.5, y4 - 2.0, 46.9, y4 + 2.9)
 
-# PMOS mirror, Xload Xbias Xtail Xload in two-finger units, 4 um fingers
+# PMOS mirror in 4 um fingers, Xbias Xload Xload Xtail Xtail Xload Xload Xbias, one centroid for all three
+# Each Xbias finger shares its drain with an end dummy, which is off and so stays in the schematic.
 x5, y5 = 17.5, 24.1
 for finger in range(10):
     device("pmos", {"w": "4u", "l": "2u", "ng": "1"}, x5 + 2.38 * finger, y5)
 box(POLY, x5 + 2.72, y5 + 4.1, x5 + 21.38, y5 + 4.55)
-poly_contact(x5 + 9.67, y5 + 4.35)
-box(METAL[1], x5 + 9.59, y5 + 4.0, x5 + 9.75, y5 + 4.35)
+poly_contact(x5 + 10.86, y5 + 4.35)
 for finger in (0, 9):
     x = x5 + 1.34 + 2.38 * finger
     box(POLY, x - 1.0, y5 + 4.0, x + 1.0, y5 + 4.55)
     poly_contact(x, y5 + 4.35)
     wire(1, x, y5 + 4.35, x, y5 + 5.6, 0.32)
-for strip in (0, 1, 3, 5, 7, 9, 10):
+for strip in (0, 2, 4, 6, 8, 10):
     x = x5 + 0.15 + 2.38 * strip
     box(METAL[1], x - 0.08, y5 - 1.5, x + 0.08, y5)
-for strip in (2, 8):
+for strip in (3, 7):
     via(1, x5 + 0.15 + 2.38 * strip, y5 + 1.0)
-wire(2, x5 + 4.91, y5 + 1.0, 47.5, y5 + 1.0, 0.4)
-via(1, x5 + 14.43, y5 + 3.0)
-wire(2, 26.5, y5 + 3.0, x5 + 14.43, y5 + 3.0, 0.4)
+wire(2, x5 + 7.29, y5 + 1.0, 47.5, y5 + 1.0, 0.4)
+via(1, x5 + 12.05, y5 + 3.0)
+wire(2, 26.5, y5 + 3.0, x5 + 12.05, y5 + 3.0, 0.4)
 via(2, 26.5, y5 + 3.0)
 via(2, 26.5, y2 + 3.4)
 wire(3, 26.5, y2 + 3.4, 26.5, y5 + 3.0)
 
 # ib_pr down to the bias switch
-via(1, x5 + 9.67, y5 + 4.35)
-wire(2, x5 + 9.67, y5 + 4.35, 28.0, y5 + 4.35)
+via(1, x5 + 10.86, y5 + 4.35)
+wire(2, x5 + 10.86, y5 + 4.35, 28.0, y5 + 4.35)
 via(2, 28.0, y5 + 4.35)
 wire(3, 28.0, ey - 2.25, 28.0, y5 + 4.35)
+# Xbias drains, one at each end of the row
+for strip in (1, 9):
+    via(1, x5 + 0.15 + 2.38 * strip, y5 + 2.0)
+wire(2, x5 + 2.53, y5 + 2.0, x5 + 21.57, y5 + 2.0, 0.4)
+via(2, 28.0, y5 + 2.0)
 port("ib_pr", 3, 27.85, 19.0, 28.15, 20.0)
 
 # vdda well, PMOS mirror and ready inverter

@@ -5,24 +5,63 @@
 // clocks (never fewer than the minimum wait of that mode) and then raises valid for one clock. The ADC
 // controller registers valid one edge later and samples in the clock after that, so bias_en and mode hold for
 // SAMPLE_HOLD_CYCLES clocks after valid falls. A start that arrives during a run waits as the pending request
-// and follows without a bias drop if its mode matches, otherwise bias_en drops while the mode changes.
-module logsense_seq (
+// and follows without a bias drop if its mode matches, otherwise bias_en drops while the mode changes. The
+// trim codes for the correction stage are taken only at a start from idle, while bias_en is low.
+module logsense_seq #(
+    // Clock period in ns that the minimum waits are counted in. The default is the fastest system
+    // clock, so the minimum times hold at every slower clock.
+    parameter int CLOCK_PERIOD_NS = 20
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        mode_req,
     input  logic [15:0] wait_cycles,
+    input  logic [5:0]  slope_trim_req,
+    input  logic [4:0]  level_trim_req,
     output logic        bias_en,
     output logic        mode,
-    output logic        valid
+    output logic        valid,
+    output logic [5:0]  slope_trim,
+    output logic [4:0]  level_trim
 );
 
     localparam logic [15:0] SAMPLE_HOLD_CYCLES = 16'd2;
 
-    // Shortest waits that let a 10 nA wake-up settle to 5 mV at the worst corner, a wake-up that follows
-    // a sample included. They are local so that no host setting and no integration can shorten them.
-    localparam logic [15:0] FAST_MINIMUM_WAIT      = 16'd6;
-    localparam logic [15:0] LOW_POWER_MINIMUM_WAIT = 16'd16;
+    // Shortest times from the rise of bias_en to valid. Each is the slowest 10 nA wake-up to 5 mV over the
+    // corners, a wake-up after a sample included (4.81 us fast, 13.35 us low power), plus 3 us for the
+    // correction stage, with 20 % added. They are provisional until the channel with the correction
+    // stage is measured, and local so that no host setting can shorten them.
+    localparam int FAST_MINIMUM_WAIT_NS      = 9400;
+    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19700;
+
+    // system clock range, 1 to 50 MHz
+    localparam int SHORTEST_PERIOD_NS = 20;
+    localparam int LONGEST_PERIOD_NS  = 1000;
+
+    localparam logic [5:0] SLOPE_TRIM_MID = 6'd32;
+    localparam logic [4:0] LEVEL_TRIM_MID = 5'd16;
+
+    // ns to clocks, rounded up
+    function automatic int clocks_for(input int time_ns);
+        return (time_ns + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;
+    endfunction
+
+    localparam int FAST_MINIMUM_CLOCKS      = clocks_for(FAST_MINIMUM_WAIT_NS);
+    localparam int LOW_POWER_MINIMUM_CLOCKS = clocks_for(LOW_POWER_MINIMUM_WAIT_NS);
+
+    // The longest count, 19700 ns at 20 ns, is 985 clocks, far inside the 16-bit counter. The checks
+    // stop elaboration for a period outside the clock range or a time that no longer fits.
+    // Icarus takes a single string in an elaboration task.
+    if (CLOCK_PERIOD_NS < SHORTEST_PERIOD_NS || CLOCK_PERIOD_NS > LONGEST_PERIOD_NS) begin : period_out_of_range
+        $error("logsense_seq: CLOCK_PERIOD_NS is outside the 20 to 1000 ns clock range");
+    end
+    if (FAST_MINIMUM_CLOCKS > 16'hFFFF || LOW_POWER_MINIMUM_CLOCKS > 16'hFFFF) begin : wait_overflow
+        $error("logsense_seq: a minimum wait does not fit the 16-bit counter");
+    end
+
+    localparam logic [15:0] FAST_MINIMUM_WAIT      = 16'(FAST_MINIMUM_CLOCKS);
+    localparam logic [15:0] LOW_POWER_MINIMUM_WAIT = 16'(LOW_POWER_MINIMUM_CLOCKS);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -73,7 +112,21 @@ module logsense_seq (
         end
     end
 
+    // Trim latch, loaded only on the edge that leaves idle, a clock before bias_en rises. A start that
+    // waits as the pending request leaves the trims as they are.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slope_trim <= SLOPE_TRIM_MID;
+            level_trim <= LEVEL_TRIM_MID;
+        end else if (start && (state == IDLE)) begin
+            slope_trim <= slope_trim_req;
+            level_trim <= level_trim_req;
+        end
+    end
+
     // run control
+    // Reset drops bias_en and mode on the same edge, the one case where both move at once. The channel
+    // is then being unbiased, so the mode it sees for a moment is harmless.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= IDLE;

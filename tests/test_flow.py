@@ -192,3 +192,67 @@ def test_script_fails_on_a_garbled_report(tmp_path):
     assert completed.returncode != 0
     assert completed.stdout == ""
     assert "unreadable slack" in completed.stderr
+
+
+# clock period of the design against the constraints
+
+PERIOD_SCRIPT = ROOT / "flow" / "period.py"
+period_spec = importlib.util.spec_from_file_location("period", PERIOD_SCRIPT)
+period = importlib.util.module_from_spec(period_spec)
+period_spec.loader.exec_module(period)
+
+CONFIG_MK = (ROOT / "flow" / "config.mk").read_text()
+SDC = (ROOT / "flow" / "logsense_seq.sdc").read_text()
+
+
+def with_period(text, old, new):
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+def test_flow_files_agree_on_20_ns():
+    assert period.check(CONFIG_MK, SDC) == 20.0
+
+
+@pytest.mark.parametrize("config, sdc", [
+    (with_period(CONFIG_MK, "CLOCK_PERIOD_NS 20", "CLOCK_PERIOD_NS 1000"), SDC),
+    (CONFIG_MK, with_period(SDC, "set clk_period 20.0", "set clk_period 100.0")),
+])
+def test_different_periods_stop(config, sdc):
+    with pytest.raises(period.PeriodError, match="but the constraints time the clock at"):
+        period.check(config, sdc)
+
+
+@pytest.mark.parametrize("config, sdc, words", [
+    (with_period(CONFIG_MK, "export VERILOG_TOP_PARAMS = CLOCK_PERIOD_NS 20\n", ""), SDC, "found 0"),
+    (CONFIG_MK + "export VERILOG_TOP_PARAMS = CLOCK_PERIOD_NS 20\n", SDC, "found 2"),
+    (with_period(CONFIG_MK, "CLOCK_PERIOD_NS 20", "CLOCK_PERIOD 20"), SDC, "does not set CLOCK_PERIOD_NS"),
+    (with_period(CONFIG_MK, "CLOCK_PERIOD_NS 20", "CLOCK_PERIOD_NS"), SDC, "not name and value pairs"),
+    (with_period(CONFIG_MK, "CLOCK_PERIOD_NS 20", "CLOCK_PERIOD_NS 2O"), SDC, "not a number"),
+    (CONFIG_MK, with_period(SDC, "set clk_period 20.0\n", ""), "found 0"),
+    (CONFIG_MK, with_period(SDC, "set clk_period 20.0", "set clk_period twenty"), "not a number"),
+])
+def test_unreadable_period_stops(config, sdc, words):
+    with pytest.raises(period.PeriodError, match=re.escape(words)):
+        period.check(config, sdc)
+
+
+def test_flow_script_stops_on_a_copy_with_different_periods(tmp_path):
+    (tmp_path / "flow").mkdir()
+    for name in ("run.sh", "period.py", "config.mk"):
+        (tmp_path / "flow" / name).write_text((ROOT / "flow" / name).read_text())
+    (tmp_path / "flow" / "logsense_seq.sdc").write_text(
+        with_period(SDC, "set clk_period 20.0", "set clk_period 1000.0"))
+    completed = subprocess.run(["sh", str(tmp_path / "flow" / "run.sh"), str(tmp_path / "build" / "flow")],
+                               env={"PATH": "/usr/bin:/bin", "FLOW_HOME": str(tmp_path / "no_flow")},
+                               capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert "CLOCK_PERIOD_NS is 20 ns but the constraints time the clock at 1000 ns" in completed.stderr
+    assert "ORFS" not in completed.stderr
+
+
+def test_period_script_fails_on_a_missing_file(tmp_path):
+    completed = subprocess.run([sys.executable, str(PERIOD_SCRIPT), str(ROOT / "flow" / "config.mk"),
+                                str(tmp_path / "missing.sdc")], capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert "flow period:" in completed.stderr

@@ -396,6 +396,102 @@ def test_settle_refuses_a_current_that_never_started(tmp_path):
     assert_fails(run_script(command, tmp_path), "exactly one")
 
 
+# step
+
+def dimming_rows(start, initial, final, dip, ramp, time_constant, end, step=10e-9):
+    """A level that ramps past final by dip over ramp, then recovers with time_constant."""
+    rows = []
+    for index in range(round(end / step) + 1):
+        time = index * step
+        if time < start:
+            value = initial
+        elif time < start + ramp:
+            value = initial + (final - dip - initial) * (time - start) / ramp
+        else:
+            value = final - dip * math.exp(-(time - start - ramp) / time_constant)
+        rows.append([time, value])
+    return rows
+
+
+def test_step_of_a_fall_that_undershoots(tmp_path):
+    # 1.0 V to 0.6 V, 100 mV below it 1 us after the step, back within 5 mV after 2 us ln(20) more
+    rows = dimming_rows(5e-6, 1.0, 0.6, 0.1, 1e-6, 2e-6, 60e-6)
+    write_table(tmp_path / "light.dat", ["time", "vout"], rows)
+    completed = run_script(["step", "light.dat", "--signal", "vout", "--start", "5e-6", "--stop", "60e-6",
+                            "--band", "0.005", "--name", "dim"], tmp_path)
+    (settle_name, settle), (beyond_name, beyond) = figures(completed)
+    assert (settle_name, beyond_name) == ("dim_settle_us", "dim_beyond_mv")
+    expected = 1 + 2 * math.log(20)
+    assert expected - 0.011 < settle <= expected
+    assert beyond == pytest.approx(100, abs=0.01)
+
+
+def test_step_of_a_rise_that_overshoots_and_of_one_that_does_not():
+    # the mirror image overshoots by the same 100 mV
+    rows = dimming_rows(5e-6, 0.2, 0.6, -0.1, 1e-6, 2e-6, 60e-6)
+    times, signal = [row[0] for row in rows], [row[1] for row in rows]
+    settle, beyond = measure.step_response(times, signal, 5e-6, 60e-6, 0.005)
+    assert beyond == pytest.approx(100, abs=0.01)
+    # a rise that stops 40 mV short and creeps up never passes its final value
+    rows = dimming_rows(5e-6, 0.2, 0.6, 0.04, 1e-6, 2e-6, 60e-6)
+    signal = [row[1] for row in rows]
+    settle, beyond = measure.step_response(times, signal, 5e-6, 60e-6, 0.005)
+    assert beyond == 0
+    assert settle == pytest.approx(1 + 2 * math.log(8), abs=0.011)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.08), (0.08, 0.03)])
+def test_step_takes_the_larger_of_two_excursions_in_either_order(first, second):
+    times = [index * 1e-6 for index in range(8)]
+    signal = [1.0, 1.0, 0.6 - first, 0.6, 0.6 - second, 0.6, 0.6, 0.6]
+    settle, beyond = measure.step_response(times, signal, 1e-6, 7e-6, 0.005)
+    assert beyond == pytest.approx(80)
+    assert settle == pytest.approx(3)
+
+
+def test_step_takes_its_final_value_at_stop_and_ignores_the_next_step():
+    # dimmed at 5 us and brightened again at 40 us, as the light-step bench does
+    dim = dimming_rows(5e-6, 1.0, 0.6, 0.05, 1e-6, 1e-6, 40e-6)
+    bright = dimming_rows(40e-6, 0.6, 1.0, -0.02, 1e-6, 1e-6, 80e-6)
+    rows = dim[:-1] + bright[len(dim) - 1:]
+    times, signal = [row[0] for row in rows], [row[1] for row in rows]
+    settle, beyond = measure.step_response(times, signal, 5e-6, 40e-6, 0.005)
+    assert beyond == pytest.approx(50, abs=0.01)
+    assert settle == pytest.approx(1 + math.log(10), abs=0.011)
+    settle, beyond = measure.step_response(times, signal, 40e-6, 80e-6, 0.005)
+    assert beyond == pytest.approx(20, abs=0.01)
+    assert settle == pytest.approx(1 + math.log(4), abs=0.011)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--start", "30e-6", "--stop", "10e-6"], "do not lie in order"),
+    (["--start", "5e-6", "--stop", "90e-6"], "do not lie in order"),
+    (["--start=-1e-6", "--stop", "20e-6"], "do not lie in order"),
+    (["--start", "30e-6", "--stop", "60e-6"], "not more than the band"),
+    (["--start", "5e-6", "--stop", "60e-6", "--band", "0"], "not positive"),
+    (["--start", "5e-6", "--stop", "nan"], "not finite"),
+    (["--start", "5e-6", "--stop", "60e-6", "--signal", "v(pd)"], "no column 'v(pd)'"),
+])
+def test_step_refuses_what_it_cannot_judge(tmp_path, arguments, words):
+    write_table(tmp_path / "light.dat", ["time", "vout"], dimming_rows(5e-6, 1.0, 0.6, 0.1, 1e-6, 2e-6, 60e-6))
+    options = {"--signal": "vout", "--band": "0.005", "--name": "dim"}
+    command = ["step", "light.dat", *arguments]
+    command += [item for option, value in options.items() if option not in arguments for item in (option, value)]
+    assert_fails(run_script(command, tmp_path), words)
+
+
+def test_step_fails_without_a_figure_on_bad_input(tmp_path):
+    write_table(tmp_path / "light.dat", ["time", "vout"], dimming_rows(5e-6, 1.0, 0.6, 0.1, 1e-6, 2e-6, 60e-6))
+    lines = (tmp_path / "light.dat").read_text().splitlines()
+    lines[700] = lines[700].replace("e-", "x-", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    options = ["--signal", "vout", "--start", "5e-6", "--stop", "60e-6", "--band", "0.005", "--name", "dim"]
+    assert_fails(run_script(["step", "absent.dat", *options], tmp_path), "absent.dat")
+    assert_fails(run_script(["step", "garbled.dat", *options], tmp_path), "line 701")
+    assert_fails(run_script(["step", "light.dat", *options, "--time", "t"], tmp_path), "no column 't'")
+    assert_fails(run_script(["step", "light.dat", *options[:-2], "--name", "dim step"], tmp_path), "not a plain identifier")
+
+
 # noise shares
 
 GROUPS = ["--group", "photoreceptor=xafe.xblocks.xphotoreceptor", "--group", "bias=xafe.xblocks.xbias"]

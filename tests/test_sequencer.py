@@ -48,6 +48,21 @@ PLANTED_BUGS = {
         "end else if (start && (state != IDLE)) begin",
         "end else if (start && (state != IDLE) && !pending) begin",
     ),
+    "trim_copied_while_biased": (
+        "the trim requests are copied at every start, also at one that arrives while bias_en is high",
+        "end else if (start && (state == IDLE)) begin",
+        "end else if (start) begin",
+    ),
+    "minimum_rounded_down": (
+        "the minimum times are rounded down to whole clocks, so valid may come before them",
+        "return (time_ns + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;",
+        "return time_ns / CLOCK_PERIOD_NS;",
+    ),
+    "minimum_in_microsecond_clocks": (
+        "the minimum times are counted in 1 us clocks whatever the period, as a count of clocks alone was",
+        "return (time_ns + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;",
+        "return (time_ns + 999) / 1000;",
+    ),
 }
 
 

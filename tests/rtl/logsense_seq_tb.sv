@@ -2,44 +2,85 @@
 
 `include "logsense_afe_model_corners.svh"
 
-// Self-checking testbench of logsense_seq
+// Self-checking testbench of logsense_seq. The same checks run on two sequencers at once, one built for
+// a 1 MHz and one for a 10 MHz clock, each with its own clock and channel models, and their failures add up.
 module logsense_seq_tb;
 
-    localparam int CLOCK_PERIOD_NS    = 1000;
+    int  failures_1mhz;
+    int  failures_10mhz;
+    bit  done_1mhz;
+    bit  done_10mhz;
+
+    logsense_seq_bench #(.CLOCK_PERIOD_NS(1000)) bench_1mhz (.failures(failures_1mhz), .done(done_1mhz));
+    logsense_seq_bench #(.CLOCK_PERIOD_NS(100)) bench_10mhz (.failures(failures_10mhz), .done(done_10mhz));
+
+    initial begin
+        wait (done_1mhz && done_10mhz);
+        $display("failures = %0d", failures_1mhz + failures_10mhz);
+        $finish;
+    end
+
+endmodule
+
+// checks of one sequencer at one clock period
+module logsense_seq_bench #(
+    parameter int CLOCK_PERIOD_NS = 1000
+) (
+    output int failures,
+    output bit done
+);
+
     localparam int SAMPLE_HOLD_CYCLES = 2;
 
-    // shortest waits the channel needs, in clocks
-    localparam int FAST_MINIMUM_WAIT      = 6;
-    localparam int LOW_POWER_MINIMUM_WAIT = 16;
-    localparam int MAX_EDGES          = 12000;
+    // Shortest times from bias_en to valid that the channel needs, as the sequencer holds them. The
+    // sequencer rounds them up to whole clocks of its period.
+    localparam int FAST_MINIMUM_WAIT_NS      = 9400;
+    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19700;
+    localparam int FAST_MINIMUM_WAIT         = (FAST_MINIMUM_WAIT_NS + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;
+    localparam int LOW_POWER_MINIMUM_WAIT    = (LOW_POWER_MINIMUM_WAIT_NS + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;
+    localparam int MAX_EDGES          = 20000;
     localparam int MAX_REPORTS        = 40;
 
     localparam int BIAS  = 0;
     localparam int MODE  = 1;
     localparam int VALID = 2;
 
-    logic        clk         = 1'b0;
-    logic        rst_n       = 1'b0;
-    logic        start       = 1'b0;
-    logic        mode_req    = 1'b0;
-    logic [15:0] wait_cycles = 16'd0;
+    // reset codes of the trims
+    localparam logic [5:0] SLOPE_TRIM_MID = 6'd32;
+    localparam logic [4:0] LEVEL_TRIM_MID = 5'd16;
+
+    logic        clk            = 1'b0;
+    logic        rst_n          = 1'b0;
+    logic        start          = 1'b0;
+    logic        mode_req       = 1'b0;
+    logic [15:0] wait_cycles    = 16'd0;
+    logic [5:0]  slope_trim_req = 6'd0;
+    logic [4:0]  level_trim_req = 5'd0;
     logic        bias_en;
     logic        mode;
     logic        valid;
+    logic [5:0]  slope_trim;
+    logic [4:0]  level_trim;
 
-    int fast_waits[]      = '{0, 1, FAST_MINIMUM_WAIT - 1, FAST_MINIMUM_WAIT, FAST_MINIMUM_WAIT + 1, 20};
+    int fast_waits[]      = '{0, 1, FAST_MINIMUM_WAIT - 1, FAST_MINIMUM_WAIT, FAST_MINIMUM_WAIT + 1,
+                              2 * FAST_MINIMUM_WAIT};
     int low_power_waits[] = '{0, 1, LOW_POWER_MINIMUM_WAIT - 1, LOW_POWER_MINIMUM_WAIT,
                               LOW_POWER_MINIMUM_WAIT + 1, 4000};
 
-    int failures   = 0;
     int edge_count = 0;
     int armed_from = MAX_EDGES;
 
-    logic bias_history  [0:MAX_EDGES];
-    logic mode_history  [0:MAX_EDGES];
-    logic valid_history [0:MAX_EDGES];
+    logic        bias_history  [0:MAX_EDGES];
+    logic        mode_history  [0:MAX_EDGES];
+    logic        valid_history [0:MAX_EDGES];
+    logic [10:0] trim_history  [0:MAX_EDGES];
 
-    logsense_seq dut (.*);
+    initial begin
+        failures = 0;
+        done     = 1'b0;
+    end
+
+    logsense_seq #(.CLOCK_PERIOD_NS(CLOCK_PERIOD_NS)) dut (.*);
 
     // channel, one model a locked corner
     localparam int CORNERS = 5;
@@ -83,13 +124,14 @@ module logsense_seq_tb;
     logsense_afe_model `LOGSENSE_AFE_FF_HOT settled_ff_hot (
         .vdda(supplies[4]), .photocurrent(PHOTOCURRENT), .en(1'b1), .mode(mode), .vout(settled[4]));
 
-    always #(CLOCK_PERIOD_NS / 2) clk = ~clk;
+    // The clock stops when the checks end, while the other bench may still run.
+    always #(CLOCK_PERIOD_NS / 2) if (!done) clk = ~clk;
 
     // reporting
     task automatic fail(input string message);
         failures++;
         if (failures <= MAX_REPORTS)
-            $display("FAIL edge %0d: %s", edge_count, message);
+            $display("FAIL %0d ns clock, edge %0d: %s", CLOCK_PERIOD_NS, edge_count, message);
     endtask
 
     task automatic check_equal(input string what, input int got, input int expected);
@@ -99,7 +141,7 @@ module logsense_seq_tb;
 
     // Unknown bits are found by reduction, because $isunknown of a concatenation reads 1 in Icarus 13
     // even when every bit is known.
-    function automatic bit is_unknown(input logic [2:0] value);
+    function automatic bit is_unknown(input logic [13:0] value);
         return (^value) === 1'bx;
     endfunction
 
@@ -123,6 +165,14 @@ module logsense_seq_tb;
         int count = 0;
         for (int e = from; e <= to; e++)
             if (level_at(signal, e) === level)
+                count++;
+        return count;
+    endfunction
+
+    function automatic int trim_changes(input int from, input int to);
+        int count = 0;
+        for (int e = from; e <= to; e++)
+            if (trim_history[e] !== trim_history[e - 1])
                 count++;
         return count;
     endfunction
@@ -164,6 +214,9 @@ module logsense_seq_tb;
         end
     endtask
 
+    // The time from the rise of bias_en to valid is measured in ns, apart from the counted clocks.
+    realtime bias_rise_time = 0;
+
     always @(posedge clk) begin
         if (rst_n && edge_count - 1 >= armed_from && valid_history[edge_count - 1] === 1'b1)
             check_sample(edge_count + 1);
@@ -176,15 +229,24 @@ module logsense_seq_tb;
         bias_history[edge_count]  = bias_en;
         mode_history[edge_count]  = mode;
         valid_history[edge_count] = valid;
+        trim_history[edge_count]  = {slope_trim, level_trim};
+        if (bias_en === 1'b1 && bias_history[edge_count - 1] !== 1'b1)
+            bias_rise_time = $realtime;
 
         if (rst_n && edge_count >= armed_from) begin
-            if (is_unknown({bias_en, mode, valid}))
-                fail($sformatf("unknown output %b%b%b", bias_en, mode, valid));
+            if (is_unknown({bias_en, mode, valid, slope_trim, level_trim}))
+                fail($sformatf("unknown output %b%b%b %b %b", bias_en, mode, valid, slope_trim, level_trim));
             if (edge_count > armed_from) begin
                 if (bias_history[edge_count - 1] && mode != mode_history[edge_count - 1])
                     fail("mode changed while bias_en was high");
+                if ((bias_history[edge_count - 1] || bias_en) && trim_history[edge_count] !== trim_history[edge_count - 1])
+                    fail("trim changed while bias_en was high");
                 if (valid && valid_history[edge_count - 1])
                     fail("valid high for more than one clock");
+                if (valid && !valid_history[edge_count - 1]
+                    && $realtime - bias_rise_time < (mode ? FAST_MINIMUM_WAIT_NS : LOW_POWER_MINIMUM_WAIT_NS))
+                    fail($sformatf("valid %0.0f ns after bias_en, before the minimum time of mode %b",
+                                   $realtime - bias_rise_time, mode));
             end
             if (valid && !bias_en)
                 fail("valid high while bias_en is low");
@@ -204,15 +266,19 @@ module logsense_seq_tb;
         if (expected_modes.size() != 0)
             fail($sformatf("%0d requested samples were not taken", expected_modes.size()));
         expected_modes.delete();
-        rst_n       = 1'b0;
-        start       = 1'b0;
-        mode_req    = 1'b0;
-        wait_cycles = 16'd0;
-        armed_from  = MAX_EDGES;
+        rst_n          = 1'b0;
+        start          = 1'b0;
+        mode_req       = 1'b0;
+        wait_cycles    = 16'd0;
+        slope_trim_req = 6'd0;
+        level_trim_req = 5'd0;
+        armed_from     = MAX_EDGES;
         repeat (2) @(negedge clk);
         rst_n      = 1'b1;
         armed_from = edge_count + 1;
         @(negedge clk);
+        check_equal("reset: slope_trim", slope_trim, SLOPE_TRIM_MID);
+        check_equal("reset: level_trim", level_trim, LEVEL_TRIM_MID);
     endtask
 
     task automatic wait_until_edge(input int edge_index);
@@ -220,18 +286,29 @@ module logsense_seq_tb;
             @(negedge clk);
     endtask
 
+    // Each start requests trims of its own, kept by the edge it is meant for.
+    int          start_number = 0;
+    logic [10:0] requested_trims [0:MAX_EDGES];
+
     // The inputs are scrambled right after the sampling edge, so a sequencer that reads them late is caught.
     task automatic start_at(input int edge_index, input logic requested_mode, input int cycles);
+        logic [10:0] trims;
+        start_number++;
+        trims[10:5] = (7 + 13 * start_number) % 64;
+        trims[4:0]  = (3 + 11 * start_number) % 32;
+        requested_trims[edge_index] = trims;
         wait_until_edge(edge_index - 1);
-        start       = 1'b1;
-        mode_req    = requested_mode;
-        wait_cycles = cycles[15:0];
+        start                            = 1'b1;
+        mode_req                         = requested_mode;
+        wait_cycles                      = cycles[15:0];
+        {slope_trim_req, level_trim_req} = trims;
         @(negedge clk);
         if (edge_count != edge_index)
             fail($sformatf("start meant for edge %0d was sampled at edge %0d", edge_index, edge_count));
-        start       = 1'b0;
-        mode_req    = ~requested_mode;
-        wait_cycles = 16'hA5A5;
+        start                            = 1'b0;
+        mode_req                         = ~requested_mode;
+        wait_cycles                      = 16'hA5A5;
+        {slope_trim_req, level_trim_req} = ~trims;
     endtask
 
     function automatic int wait_length(input int cycles, input logic fast);
@@ -267,6 +344,9 @@ module logsense_seq_tb;
                     count_level(VALID, 1'b1, origin, edge_count), 1);
         check_equal($sformatf("wait %0d: mode changes", cycles),
                     count_level(MODE, ~requested_mode, origin, edge_count), 0);
+        check_equal($sformatf("wait %0d: trims copied at start", cycles), trim_history[origin],
+                    requested_trims[origin]);
+        check_equal($sformatf("wait %0d: trim changes after start", cycles), trim_changes(origin + 1, edge_count), 0);
     endtask
 
     int origin;
@@ -301,6 +381,8 @@ module logsense_seq_tb;
         check_equal("same mode: bias_en fall edge", first_edge(BIAS, 1'b0, origin + 1),
                     second_valid + 1 + SAMPLE_HOLD_CYCLES);
         check_equal("same mode: mode changes", count_level(MODE, 1'b0, origin, second_valid + 8), 0);
+        check_equal("same mode: trims of the first start", trim_history[origin], requested_trims[origin]);
+        check_equal("same mode: trim changes", trim_changes(origin + 1, second_valid + 8), 0);
 
         // other-mode start pending during the wait
         reset_sequencer();
@@ -327,6 +409,8 @@ module logsense_seq_tb;
         check_equal("other mode: bias_en final fall edge", first_edge(BIAS, 1'b0, fall + 2),
                     second_valid + 1 + SAMPLE_HOLD_CYCLES);
         check_equal("other mode: mode changes back", count_level(MODE, 1'b1, mode_edge, second_valid + 8), 0);
+        check_equal("other mode: trims of the first start", trim_history[origin], requested_trims[origin]);
+        check_equal("other mode: trim changes", trim_changes(origin + 1, second_valid + 8), 0);
 
         // latest request wins, same mode last
         reset_sequencer();
@@ -423,6 +507,7 @@ module logsense_seq_tb;
                     count_level(BIAS, 1'b0, fall + 2, third_valid + SAMPLE_HOLD_CYCLES), 0);
         check_equal("start in gap: bias_en final fall edge", first_edge(BIAS, 1'b0, fall + 2),
                     third_valid + 1 + SAMPLE_HOLD_CYCLES);
+        check_equal("start in gap: trim changes", trim_changes(origin + 1, third_valid + 8), 0);
 
         // idle start right after bias_en falls
         reset_sequencer();
@@ -442,6 +527,8 @@ module logsense_seq_tb;
         check_equal("back to back: valid", first_edge(VALID, 1'b1, first_valid + 1), second_valid);
         check_equal("back to back: bias_en final fall edge", first_edge(BIAS, 1'b0, fall + 2),
                     second_valid + 1 + SAMPLE_HOLD_CYCLES);
+        check_equal("back to back: trims of the second start", trim_history[fall + 1], requested_trims[fall + 1]);
+        check_equal("back to back: trim changes", trim_changes(origin + 1, second_valid + 8), 1);
 
         // asynchronous reset during a wait
         reset_sequencer();
@@ -454,6 +541,8 @@ module logsense_seq_tb;
         #1;
         if ({bias_en, mode, valid} !== 3'b000)
             fail($sformatf("reset: outputs are %b during reset", {bias_en, mode, valid}));
+        if ({slope_trim, level_trim} !== {SLOPE_TRIM_MID, LEVEL_TRIM_MID})
+            fail($sformatf("reset: trims are %0d and %0d during reset", slope_trim, level_trim));
         reset_sequencer();
         wait_until_edge(edge_count + 15);
         check_equal("reset: valid pulses after reset", count_level(VALID, 1'b1, armed_from, edge_count), 0);
@@ -461,10 +550,9 @@ module logsense_seq_tb;
                     count_level(BIAS, 1'b1, armed_from, edge_count), 0);
 
         reset_sequencer();
-        $display("%0d edges simulated, %0d samples checked, worst %.2f mV from the settled output",
-                 edge_count, samples_checked, worst_sample_uv / 1000.0);
-        $display("failures = %0d", failures);
-        $finish;
+        $display("%0d ns clock: %0d edges simulated, %0d samples checked, worst %.2f mV from the settled output",
+                 CLOCK_PERIOD_NS, edge_count, samples_checked, worst_sample_uv / 1000.0);
+        done = 1'b1;
     end
 
 endmodule

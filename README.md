@@ -120,24 +120,46 @@ shorter than the minimum wait of the mode. An ADC on the same clock registers va
 edge and samples in the clock after it, so bias_en and mode hold for two clocks after valid falls. A
 start that arrives while a sample is running waits. If its mode matches, bias_en stays high and a
 new wait begins. Otherwise bias_en drops for two clocks while the mode changes, so the mode never
-changes while the channel is biased. Reset is asynchronous and drops bias_en and mode together,
-which is safe because the channel is then unbiased.
+changes while the channel is biased.
 
-The RTL holds the shortest wait of each mode as a local constant, set from the slowest 10 nA
-wake-up to 5 mV over the five corners, including a wake-up that follows a sample after a gap of
-2 to 100 us (runs/wake_up_pair.txt, extracted).
+The same edge that latches the mode from idle copies slope_trim_req and level_trim_req to
+slope_trim and level_trim, the static trim codes of the temperature-correction stage. A start that
+waits during a run leaves them as they are, so a trim never changes while bias_en is high. Reset is
+asynchronous. It drops bias_en and mode together, which is safe because the channel is then
+unbiased, and sets the trims to mid-code (slope_trim 32, level_trim 16).
 
-| Mode | Minimum wait | Slowest 10 nA wake-up to 5 mV |
-|---|---|---|
-| fast (mode_req high) | FAST_MINIMUM_WAIT, 6 clocks | 4.81 us, ss_cold, after a 20 us gap |
-| low power (mode_req low) | LOW_POWER_MINIMUM_WAIT, 16 clocks | 13.35 us, ss_cold, from the discharged state |
+The minimum waits are times, held in the RTL as the local constants FAST_MINIMUM_WAIT_NS and
+LOW_POWER_MINIMUM_WAIT_NS. The parameter CLOCK_PERIOD_NS converts them to clocks at elaboration,
+rounding up, so the wait holds at any clock as slow as or slower than the parameter says. Its
+default, 20 ns, is the fastest system clock. Each co-simulated bench builds the sequencer for its
+own clock (build/logsense_seq_cosim_1000ns.vvp for the 1 MHz benches and
+build/logsense_seq_cosim_100ns.vvp for the 10 MHz one), and the flow passes 20 ns. Elaboration
+stops for a period outside 20 to 1000 ns. The longest count, 985 clocks, fits the 16-bit counter.
 
-The self-checking bench tests/rtl/logsense_seq_tb.sv runs the sequencer with the real-number model
-as its channel, one model for each corner's parameters at 10 nA. It checks the counted wait and its
-minimum in each mode, the mode latched a clock before bias_en, valid one clock wide, bias_en and
-mode held through the ADC's window, pending starts of the same and of the other mode, reset in the
-middle of a wait, the mode at each sample, and each model's output within 5 mV of its settled
-value at the sample. `make logic` prints its failures beside the reset test's unknown outputs.
+The times are provisional until the channel with the correction stage is measured. Each is the
+slowest 10 nA wake-up to 5 mV over the five corners, including a wake-up that follows a sample after a
+gap of 2 to 100 us (runs/wake_up_pair.txt, extracted), plus 3 us for the correction stage, with
+20 % added.
+
+| Mode | Minimum wait | Clocks at 1 MHz | at 10 MHz | at 50 MHz | Slowest 10 nA wake-up to 5 mV, today |
+|---|---|---|---|---|---|
+| fast (mode_req high) | FAST_MINIMUM_WAIT_NS, 9.4 us | 10 | 94 | 470 | 4.81 us, ss_cold, after a 20 us gap |
+| low power (mode_req low) | LOW_POWER_MINIMUM_WAIT_NS, 19.7 us | 20 | 197 | 985 | 13.35 us, ss_cold, from the discharged state |
+
+The project row channel_fast_clock runs the channel bench's two fast wake-ups on a 10 MHz clock,
+with the sequencer built for it, and requires each sample within 5 mV of the settled output at every
+corner.
+
+The self-checking bench tests/rtl/logsense_seq_tb.sv runs two sequencers at once, one built for and
+clocked at 1 MHz and one at 10 MHz, each with the real-number model as its channel, one model for
+each corner's parameters at 10 nA. At each clock it checks the counted wait and its minimum in each
+mode, valid never sooner after bias_en than the minimum time of the mode, the mode latched a clock
+before bias_en, valid one clock wide, bias_en and mode held through the ADC's window, pending starts
+of the same and of the other mode, reset in the middle of a wait, the mode at each sample, and each
+model's output within 5 mV of its settled value at the sample. It also checks that the trims are
+copied at a start from idle, never change while bias_en is high, and read mid-code after reset.
+`make logic` prints the failures of both clocks as one figure beside the reset test's unknown
+outputs, which counts each trim bit as an output.
 
 ## Real-number model
 
@@ -152,7 +174,10 @@ wake-up. The model bench then compares the model with the whole extracted channe
 
 `make flow` runs the stock OpenROAD flow (ORFS under $FLOW_HOME, platform ihp-sg13g2) on
 rtl/logsense_seq.sv at a 20 ns clock through routing, and checks the final GDS with the kit's
-KLayout deck without its density rules, which judge the filled chip. The flow repairs and reports
+KLayout deck without its density rules, which judge the filled chip. The flow builds the sequencer
+with CLOCK_PERIOD_NS = 20 (VERILOG_TOP_PARAMS in flow/config.mk), and flow/run.sh stops before
+synthesis when that value and the clock period of flow/logsense_seq.sdc differ, since a netlist
+built for a longer period would count its minimum waits too short. The flow repairs and reports
 timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, on
 two threads with a fixed router seed. It prints the worst setup slack at the slow corner, the worst
 hold slack at the fast corner and the routing, antenna and DRC violations. Results stay in
