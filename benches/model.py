@@ -66,24 +66,24 @@ def spice_init(directory, pdk_root):
     write(directory, ".spiceinit", "\n".join(lines) + "\n")
 
 
-def analog_top(directory, netlist):
+def analog_top(directory, netlist, cells=CELLS, source="logsense_afe.spice", name="model_afe.spice"):
     """The analog top with its block includes left out, as the corner's netlist holds the blocks."""
     with open(netlist, encoding="ascii") as handle:
         defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
-    missing = [cell for cell in CELLS if cell not in defined]
+    missing = [cell for cell in cells if cell not in defined]
     if missing:
         raise BenchError(f"{netlist} lacks {' '.join(missing)}")
     kept = []
-    with open(os.path.join(ROOT, "circuits", "logsense_afe.spice"), encoding="ascii") as handle:
+    with open(os.path.join(ROOT, "circuits", source), encoding="ascii") as handle:
         for line in handle:
             include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
             if include:
                 cell = os.path.splitext(os.path.basename(include.group(1)))[0]
-                if cell not in CELLS:
-                    raise BenchError(f"logsense_afe includes {include.group(1)}, which is not a cell of the bench")
+                if cell not in cells:
+                    raise BenchError(f"{source} includes {include.group(1)}, which is not a cell of the bench")
                 continue
             kept.append(line)
-    return write(directory, "model_afe.spice", "".join(kept))
+    return write(directory, name, "".join(kept))
 
 
 def deck(settings, name, values=None, top=None):

@@ -3,13 +3,12 @@ transfer at the corner's own temperature and supply with the codes it found."""
 
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, Table, line_fit  # noqa: E402
-from model import BenchError, ngspice, spice_init, write  # noqa: E402
+from model import BenchError, analog_top, environment, ngspice, spice_init, write  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("logsense_pr", "logsense_bias", "logsense_tc", "logsense_buf")
@@ -32,6 +31,11 @@ MID_LEVEL = 16
 
 # the readings span 100 pA to 1 uA
 RANGE = (100e-12, 1e-6)
+
+# Options tried in turn until an operating point converges without ngspice's transient fallback,
+# which leaves the loops unsettled. With the stage in the channel the first operating point of a
+# sweep failed at a few corners and codes with each of them alone, and with none of them at all.
+CONVERGENCE = (None, "gmin=1e-15", "noopiter", "pivtol=1e-15", "pivtol=1e-15 pivrel=1e-5")
 
 
 # search
@@ -113,40 +117,6 @@ def slope_error(currents, outputs, name="data"):
 
 # runs
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {' '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        try:
-            settings[name] = float(settings[name])
-        except ValueError:
-            raise BenchError(f"{name} is {os.environ[name]!r}, not a number") from None
-    return settings
-
-
-def analog_top(directory, netlist):
-    """The analog top with its block includes left out, as the corner's netlist holds the blocks."""
-    with open(netlist, encoding="ascii") as handle:
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
-    missing = [cell for cell in CELLS if cell not in defined]
-    if missing:
-        raise BenchError(f"{netlist} lacks {' '.join(missing)}")
-    kept = []
-    with open(os.path.join(ROOT, "circuits", "logsense_afe_corrected.spice"), encoding="ascii") as handle:
-        for line in handle:
-            include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-            if include:
-                cell = os.path.splitext(os.path.basename(include.group(1)))[0]
-                if cell not in CELLS:
-                    raise BenchError(f"logsense_afe_corrected includes {include.group(1)}, which is not a cell of the bench")
-                continue
-            kept.append(line)
-    return write(directory, "trim_afe.spice", "".join(kept))
-
-
 class Channel:
     """Transfer runs of the whole channel at given codes, temperature and supply."""
 
@@ -154,7 +124,8 @@ class Channel:
         self.settings = settings
         directory = settings["SIGNOFF_DIR"]
         spice_init(directory, settings["PDK_ROOT"])
-        self.top = analog_top(directory, settings["SIGNOFF_NETLIST"])
+        self.top = analog_top(directory, settings["SIGNOFF_NETLIST"], CELLS, "logsense_afe_corrected.spice",
+                              "trim_afe.spice")
         with open(os.path.join(ROOT, "benches", "trim.sp"), encoding="ascii") as handle:
             self.title, self.body = handle.read().split("\n", 1)
         self.stdcells = os.path.join(settings["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
@@ -171,10 +142,18 @@ class Channel:
             lines.append(f".include {ROOT}/benches/{include}")
         lines.append(f".param fast={fast} slope={slope} level={level}")
         body = self.body.replace("TRANSFER_FILE", data)
-        path = write(self.settings["SIGNOFF_DIR"], name + ".sp", "\n".join(lines) + "\n" + body + "\n.end\n")
-        ngspice(self.settings, path)
-        table = Table(os.path.join(self.settings["SIGNOFF_DIR"], data))
-        return table.column("current"), table.column("output"), table.column("supply")
+        failures = []
+        for option in CONVERGENCE:
+            text = "\n".join(lines + ([f".option {option}"] if option else [])) + "\n" + body + "\n.end\n"
+            path = write(self.settings["SIGNOFF_DIR"], name + ".sp", text)
+            try:
+                ngspice(self.settings, path)
+            except BenchError as error:
+                failures.append(f"{option or 'default options'}: {error}")
+                continue
+            table = Table(os.path.join(self.settings["SIGNOFF_DIR"], data))
+            return table.column("current"), table.column("output"), table.column("supply")
+        raise BenchError("; ".join(failures))
 
 
 def run(settings):

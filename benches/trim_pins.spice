@@ -1,8 +1,8 @@
 * Trim pins at fixed codes
 
 * Two kit buffers on vddd drive a high and a low net, and each pin is tied to one of them through
-* 1 ohm by its bit, with 1 Tohm to the other. Eleven buffers, one a pin, stopped ngspice's source
-* stepping at ff_cold, and the pins are static in every bench that uses this.
+* 1 ohm by its bit, with 1 Tohm to the other. The pins are static in every bench that uses this,
+* and two buffers add far fewer nodes to the operating point than eleven.
 .func trim_bit(code, index) {floor(code/pow(2, index)) - 2*floor(code/pow(2, index + 1))}
 .subckt trim_pins slope_trim5 slope_trim4 slope_trim3 slope_trim2 slope_trim1 slope_trim0
 + level_trim4 level_trim3 level_trim2 level_trim1 level_trim0 vddd vss params: slope=32 level=16

@@ -204,6 +204,10 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
      - 1.93 us (ss_cold)
      - start_up
 
+The offset row's 30 fixed samples estimate the sigma only to about 13 %. With 100 samples
+(``make offset-samples``, runs/offset_samples.txt, extracted) the sigma at 1 nA is 6.82 mV at typ
+and 6.93 mV at ss_cold.
+
 The supply current at ss_cold, ss_hot, ff_cold and ff_hot comes from
 ``signoff sim signoff/logsense.toml supply --corner CORNER``, since the specification's row binds
 typ only.
@@ -379,19 +383,52 @@ Reset drops bias_en and mode together.
    * - wait_cycles
      - 16
      - wait from bias_en to valid in clocks, latched at the start
-   * - FAST_MINIMUM_WAIT
+   * - slope_trim_req, level_trim_req
+     - 6, 5
+     - trim codes of the correction stage, copied to slope_trim and level_trim at a start from
+       idle, mid-code (32, 16) after reset
+   * - CLOCK_PERIOD_NS
+     - parameter
+     - clock period in ns that the minimum waits are counted in, 20 to 1000, default 20
+   * - FAST_MINIMUM_WAIT_NS
      - constant
-     - 6 clocks, the shortest wait in fast mode
-   * - LOW_POWER_MINIMUM_WAIT
+     - 9400 ns, the shortest wait in fast mode
+   * - LOW_POWER_MINIMUM_WAIT_NS
      - constant
-     - 16 clocks, the shortest wait in low-power mode
+     - 19700 ns, the shortest wait in low-power mode
    * - SAMPLE_HOLD_CYCLES
      - constant
      - 2 clocks of bias after valid falls
 
-The minimum waits are local constants of the RTL, so no setting of wait_cycles raises valid on an
-unsettled 10 nA output. They cover the slowest 10 nA wake-up to 5 mV at the five corners, a
-wake-up that follows a sample after a short gap included.
+The minimum waits are times, held as local constants of the RTL, so no setting of wait_cycles
+raises valid on an unsettled 10 nA output. They are the slowest 10 nA wake-up to 5 mV at the five
+corners, a wake-up that follows a sample after a short gap included, plus 3 us for the correction
+stage, with 20 % added. CLOCK_PERIOD_NS turns them into clocks at elaboration, rounding up, so the
+guarantee holds at any clock as slow as or slower than the parameter says. The system clock runs
+from 1 to 50 MHz. The default of 20 ns is safe at every clock and costs only wait at a slower one.
+
+.. list-table:: Minimum waits in clocks
+   :header-rows: 1
+
+   * - Clock
+     - CLOCK_PERIOD_NS
+     - Fast mode
+     - Low-power mode
+   * - 1 MHz
+     - 1000
+     - 10
+     - 20
+   * - 10 MHz
+     - 100
+     - 94
+     - 197
+   * - 50 MHz
+     - 20
+     - 470
+     - 985
+
+The logic bench runs the sequencer at 1000 ns and 100 ns, and the channel_fast_clock row samples
+two fast wake-ups of the transistor channel on a 10 MHz clock with the sequencer built for it.
 
 Wait against photocurrent
 -------------------------
@@ -399,8 +436,8 @@ Wait against photocurrent
 The wait that a sample needs grows as the light falls, because the photoreceptor's pole moves with
 the photocurrent. The table gives the slowest settling to 5 mV over the five corners, from the
 discharged state and after a 2 us gap that follows a sample, and a wait_cycles setting about a
-fifth above it (runs/wake_up_pair.txt, extracted). A setting below the minimum wait of the mode
-counts as the minimum.
+fifth above it at a 1 MHz clock (runs/wake_up_pair.txt, extracted). A setting below the minimum
+wait of the mode counts as the minimum, 10 clocks in fast mode and 20 in low-power mode at 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -422,19 +459,19 @@ counts as the minimum.
      - 44
    * - 10 nA
      - 4.8 us (ss_cold)
-     - 6
+     - 10
      - 13.4 us (ss_cold)
-     - 16
+     - 20
    * - 100 nA
      - 3.0 us (ss_cold)
-     - 6
+     - 10
      - 11.6 us (ss_cold)
-     - 16
+     - 20
    * - 1 uA
      - 3.4 us (ss_cold)
-     - 6
+     - 10
      - 13.3 us (ss_cold)
-     - 16
+     - 20
 
 The 2 us gap was the only gap run at 100 pA and 1 nA. At 10 nA, gaps of 2 to 100 us settled
 within 0.2 us of the first wake-up in fast mode and within 1 us in low-power mode. The host picks
@@ -448,7 +485,9 @@ In the dark the loop comes down from the current that charged pd only as fast as
 leakage removes the feedback capacitor's charge, so a sample at a short wait reads far above the
 true dark level. The table gives the reading above the settled dark level for a wake-up from the
 discharged state with no photocurrent, and the time from enable to within 5 mV of the dark level
-(runs/wake_up_pair.txt, wake_up_dark, extracted, typ and ss_hot only).
+(runs/wake_up_pair.txt, wake_up_dark, extracted, typ and ss_hot only). These runs took the
+sample at the earlier minimum waits of 6 and 16 clocks at 1 MHz and were not repeated at today's
+10 and 20 clocks, nor after the photodiode model's clamp stopped carrying gmin.
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +522,219 @@ At typ a dark room sampled at the fast minimum wait reads about 636 mV, which is
 about 1.3 nA, and at 20 clocks it reads about 0.4 nA. Any reading below the light whose wait the
 host programmed is therefore unreliable and reads high. A reading of the true dark level needs a
 wait of tens of milliseconds at room temperature. The channel settles faster in the dark than the
-photodiode model's dark current of 0.18 pA at 27 C would allow, which suggests a leakage of about
-0.4 pA at pd. That figure is an estimate from the settled levels, not a simulated current.
+photodiode model's dark current of 0.18 pA at 27 C would allow, because the input pair's gate
+current also flows at pd (Leakage at pd).
+
+Leakage at pd
+-------------
+
+Besides the photodiode's dark current, the gate of the amplifier's inverting input device carries a
+tunnelling current at pd, towards its drain and from its tail. At 10 pA of light the pd_leakage
+bench gives the net current out of pd (``make pd-leakage`` and ``make datasheet-corners``,
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode
+     - Low-power mode
+   * - typ
+     - -0.37 pA
+     - 0.18 pA
+   * - ss_cold
+     - -0.14 pA
+     - -0.02 pA
+   * - ss_hot
+     - -0.11 pA
+     - 0.12 pA
+   * - ff_cold
+     - -0.56 pA
+     - 1.01 pA
+   * - ff_hot
+     - 1.49 pA
+     - 5.16 pA
+
+A positive current leaves pd and reads as extra light. It is largest at ff_hot in low-power
+mode, 5.2 pA, where it reads about 0.02 decade high at 100 pA, beside the 0.04 decade of the
+10 pA dark current itself.
+
+Light steps
+-----------
+
+A step of light changes the output at the loop's speed when it brightens, but when it dims, pd
+must first be drained by the smaller photocurrent. The light_step bench steps 1 uA to 1 nA and back
+with 100 ns edges, and gives the settling to 5 mV and the excursion
+beyond the final value (``make datasheet-corners``, runs/datasheet_corners.txt, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dim, fast
+     - Dim, low power
+     - Brighten, fast
+     - Brighten, low power
+   * - typ
+     - 11.4 us, 0.0 mV
+     - 53.0 us, 96 mV
+     - 0.62 us
+     - 4.7 us
+   * - ss_cold
+     - 2.5 us, 0.6 mV
+     - 61.3 us, 103 mV
+     - 0.90 us
+     - 7.2 us
+   * - ss_hot
+     - 15.0 us, 0.0 mV
+     - 63.5 us, 100 mV
+     - 0.84 us
+     - 6.3 us
+   * - ff_cold
+     - 10.3 us, 0.0 mV
+     - 42.4 us, 88 mV
+     - 0.43 us
+     - 3.1 us
+   * - ff_hot
+     - 17.3 us, 0.0 mV
+     - 44.8 us, 82 mV
+     - 0.41 us
+     - 2.9 us
+
+Each dimming entry gives the settling to 5 mV and the undershoot below the final value. The
+brightening steps pass their final value by less than 0.05 mV.
+
+A continuous low-power reading after a dimming step therefore needs about 60 us, while a sampled
+one starts from the bias-off state and is covered by the waits above.
+
+Supply rejection
+----------------
+
+The output is relative to vdda, so a change of vdda moves it by the level ratio, about 0.58, at low
+frequency. Above about 10 kHz the loops let more through. The supply_rejection bench gives the gain
+from vdda to vout at 10 nA (``make datasheet-corners``, runs/datasheet_corners.txt, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, 100 Hz
+     - Fast, 10 kHz
+     - Fast, 100 kHz
+     - Fast, peak
+     - Low power, 100 Hz
+     - Low power, 100 kHz
+     - Low power, peak
+   * - typ
+     - 0.59
+     - 0.60
+     - 1.35
+     - 1.77
+     - 0.59
+     - 1.18
+     - 1.22
+   * - ss_cold
+     - 0.59
+     - 0.60
+     - 1.21
+     - 1.44
+     - 0.59
+     - 0.73
+     - 0.90
+   * - ss_hot
+     - 0.59
+     - 0.61
+     - 1.43
+     - 1.68
+     - 0.59
+     - 0.93
+     - 1.12
+   * - ff_cold
+     - 0.59
+     - 0.60
+     - 1.31
+     - 1.98
+     - 0.59
+     - 1.42
+     - 1.45
+   * - ff_hot
+     - 0.59
+     - 0.61
+     - 1.54
+     - 2.21
+     - 0.59
+     - 1.69
+     - 1.71
+
+Temperature correction
+----------------------
+
+The correction stage logsense_tc and its two trims are built, and the channel with it,
+logsense_afe_corrected, is trimmed and read by the trim bench. It is not yet part of the signed-off
+channel that the figures above describe. The stage gives vcorr = vr + (R2 / R1) (vlog - vmid),
+where R2 / R1 (rhigh over rppd) falls with temperature as the slope rises, and vr, a ratio of vdda,
+rises as the level at a fixed light falls with iref.
+
+The codes are found once at 27 C and 1.20 V. With 1 nA and 100 nA forced at pd, slope_trim is set
+so that the two outputs differ by 150 mV, twice the target slope S0 of 75 mV/decade. Then
+level_trim is set so that the output at 1 nA is 0.58 vdda - S0, 621 mV. The host writes the two
+codes into slope_trim_req and level_trim_req. One slope_trim step changes the gain by 0.87 % of its
+typ value, and one level_trim step moves the output by 1.4e-3 vdda, 0.022 decade.
+
+The table gives the codes and the errors at the corner's own temperature and supply, worst over
+both modes, trimmed and at mid-code (``signoff sim tests/cases/trim.toml trim``, logsense_pr and
+logsense_bias extracted, logsense_tc and the buffer from their schematics). The reading error is
+the largest distance from 0.58 vdda + S0 log10(I / 10 nA) from 100 pA to 1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - slope_trim
+     - level_trim
+     - Trimmed slope error
+     - Trimmed reading error
+     - Untrimmed slope error
+     - Untrimmed reading error
+   * - typ
+     - 23
+     - 12
+     - 0.14 %
+     - 0.014 decade
+     - 8.0 %
+     - 0.26 decade
+   * - ss_cold
+     - 15
+     - 11
+     - 1.76 %
+     - 0.067 decade
+     - 14.1 %
+     - 0.46 decade
+   * - ss_hot
+     - 15
+     - 11
+     - 0.88 %
+     - 0.035 decade
+     - 17.0 %
+     - 0.44 decade
+   * - ff_cold
+     - 44
+     - 10
+     - 1.01 %
+     - 0.028 decade
+     - 9.5 %
+     - 0.34 decade
+   * - ff_hot
+     - 44
+     - 10
+     - 0.71 %
+     - 0.086 decade
+     - 9.2 %
+     - 0.42 decade
+
+The crossed corners of runs/trim.txt (``make trim-record``) give at most 2.1 % and 0.073 decade
+where they ran. At ss with the passives at their fast corner, both at 0 and at 85 C, no
+operating point of the trim bench converged, and those two corners have no figure.
 
 Wake-up
 -------

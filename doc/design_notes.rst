@@ -312,11 +312,36 @@ trim of the level, which the bias generator's spread of iref needs anyway, remov
 Leakage at pd besides the dark current
 --------------------------------------
 
-The model bench finds that the extracted photoreceptor's output flattens at 10 pA as if about
+The model bench found that the extracted photoreceptor's output flattens at 10 pA as if about
 3 pA in fast mode and 7 pA in low-power mode flowed at pd besides the photodiode's dark current at
-ff_hot, and 1.6 pA in low-power mode at ff_cold. The cause was not traced. The model carries it as
-a leakage parameter of each mode, so the model's conformity from 10 pA holds within 2.6 mV, and it
-is within the deviation budget at 100 pA.
+ff_hot. The pd_leakage bench (``make pd-leakage``, runs/pd_leakage.txt, extracted) balances every
+current on pd at 10 pA and ff_hot within 0.007 pA. Mfb carries 21.5 pA in fast mode and 25.1 pA in
+low-power mode against 20 pA of light and dark current. The rest is gate tunnelling of the pair's
+inverting device, 5.6 and 7.2 pA towards first, which sits about half a volt below pd, less 4.1
+and 2.1 pA from the tail. A cascode that held the pair's drain at pd would remove the first part
+and leave the second, so the net current would reverse rather than vanish (3.9 pA into pd in fast
+mode, from the same bench's device copies). The circuit is left as it is, and the datasheet gives
+the floor. The model still carries it as a leakage parameter of each mode.
+
+Clamp current through gmin
+--------------------------
+
+The photodiode's clamp diode carried ngspice's 1e-12 S gmin, 0.4 to 0.7 pA at the voltage pd
+sits at, which the model's leakage parameters absorbed. A behavioural clamp with the diode's law
+and no gmin left the operating points of 29 of 100 offset samples at typ and 49 of 100 at ss_cold
+unconverged. The diode stays, and a linear source beside it returns its gmin current. At ff_hot
+the output at 100 pA moved from 573.18 to 572.94 mV in fast mode (transfer, extracted), and the
+model's leakage parameters from 3.03 and 6.98 pA to 2.33 and 6.27 pA.
+
+Leakage of the vref hold switch
+-------------------------------
+
+Xhold_vref, a 0.5 um by 0.13 um thin-oxide NMOS, drew 572 pA out of vref at ff_hot with en high,
+2.6 % of iref, in an operating point of the channel at 1 nA. Longer thin-oxide devices leaked more,
+because they have the lower threshold (4.7 nA at 0.5 um, 3.7 nA at 2 um), and four short ones in
+series still leaked 71 pA. The switch is now an sg13_hv_nmos of 0.3 um by 1 um, which leaks
+0.40 pA at ff_hot and still pulls vref down with about 1.6 uA at ss_cold. It is the first
+thick-oxide device of the design. The output at 1 nA and ff_hot moved from 657.94 to 658.95 mV.
 
 Low-power wake-up of the model
 ------------------------------
@@ -345,3 +370,99 @@ converged only by source stepping after gmin stepping failed. The dark deck ther
 reference's final value as the dark level. At 10 nA the same reference settles within
 microseconds, so the channel bench's reference is not affected.
 
+
+Topology of the correction stage
+--------------------------------
+
+logsense_tc must give vr + G (vlog - vmid), with G = R2 / R1 from rhigh over rppd and vlog and vmid
+on gates alone. Two loops, each an NMOS-input OTA driving a PMOS source, hold the ends of R1 at
+vlog and at vmid. One NMOS sink at the middle of R1 takes 2 I0, so the two sources carry I0 plus
+and minus (vlog - vmid) / R1, and no mismatch between two sinks reaches the output. Copies of the
+two sources at half size meet at the summing node, one of them through a cascoded NMOS mirror, and
+leave (vlog - vmid) / R1 for R2. A two-stage amplifier holds the summing node at vr, so R2 turns
+that current into vcorr. The slope trim shorts binary segments of R2 with PMOS switches at the
+summing node, where vr keeps them on, and the level trim shorts binary segments at the bottom of
+the vr divider with NMOS switches. The lower arm of the divider is a fifth rppd, so vr rises about
+0.13 mV/K at 1.2 V as the output at a fixed light falls with iref. Both vr and vmid are ratios of
+vdda, so the level correction carries no supply dependence of its own. A trimmed mirror ratio was
+ruled out because a 0.9 % step of a strongly inverted copy at 25 nA would need a device far
+longer than a millimetre.
+
+The stage's development decks, not kept, drove it from ideal vlog, vmid and ib_tc with the buffer
+as its load. They met these faults in turn, each fixed in the netlist:
+
+* Current sources of 2 um and 8 um width differed in ratio by 30 % through the narrow-width shift
+  of the threshold. Every NMOS source is now made of equal fingers.
+* A single-stage output amplifier could not pull vcorr below its own tail, about 0.55 V, against
+  0.48 V needed at 1.08 V. The output amplifier has a second stage.
+* The NMOS turnaround mirror sat 0.48 V of drain voltage apart and carried 9 % more on its output
+  side, 16 mV at vcorr. It is cascoded.
+* The turnaround mirror at 4 um by 80 um put a pole near 30 kHz in half of the signal, a slow tail
+  in every step. It is now 2 um by 20 um.
+* The 40 um long NMOS source bank put about 15 pF on ib_tc, which 50 nA took about 90 us to charge
+  at wake-up. The fingers are now 0.5 um by 2 um.
+* The vr divider at 24 Mohm settled with a time constant near 3 us, and vcorr 17 us after enable
+  at typ. It is now 12 Mohm.
+* The compensation capacitors of the two loops swing by about 0.7 V while vlog and vmid rise at
+  wake-up, and 25 nA tails took tens of microseconds to slew them. In fast mode the tails are
+  200 nA, with 0.95 Mohm of rhigh in each source of the pair, so the slew rises fourfold at about
+  the same unity-gain frequency.
+* At the top of the input range at ss_hot the OTA's output device went into triode, and the
+  trimmed reading fell 16 to 28 mV at 1 uA. The pair is now W/L 2.5 and the sources W/L 2.5 each,
+  which moves the drive node up by about 50 mV.
+
+In the last development decks at typ, the phase margins of the three loops are 55 degrees or more
+over -0.2 to 0.15 V of vlog - vmid in both modes, the -3 dB frequency of the stage is 370 to
+390 kHz in fast mode and 144 to 184 kHz in low-power mode, and vout settles to 5 mV 7.4 us after
+enable at typ and 11.5 us at ss_cold.
+
+Trimmed slope and reading
+-------------------------
+
+The trim bench runs the test procedure at each corner's process at 27 C and 1.20 V and then the
+transfer at the corner's own temperature and supply. On the channel of logsense_afe_corrected
+(logsense_pr and logsense_bias extracted, logsense_tc and the buffer schematic) the trimmed slope
+is within 1.8 % of 75 mV/decade and the trimmed reading within 0.086 decade at the five locked
+corners (``signoff sim tests/cases/trim.toml trim``). The reading's worst point is 100 pA at
+ff_hot, where 10 pA of dark current alone adds 0.04 decade. With a third of the lower arm in rppd
+the level rose too fast at ff, 0.12 decade at ff_hot, and a fifth balances ff against ss. The
+crossed corners are recorded in runs/trim.txt (``make trim-record``). The two with ss transistors and
+fast passives found no operating point that converged without the fallback and have no figure.
+
+Operating points with the stage in the channel
+----------------------------------------------
+
+With logsense_tc in the channel, ngspice's first operating point failed at some corners and trim
+codes by every method and fell back to a transient operating point, which leaves the loops
+unsettled. Each of gmin of 1e-15 S, noopiter and pivtol of 1e-15 converged some of the failing
+decks and lost others, and so did driving the eleven trim pins from ideal sources or removing the
+stage's holds. The trim bench therefore tries a short list of options in turn and accepts only an
+operating point that converged without the fallback. The plain decks of the locked rows have no
+such retry, and in a trial with the stage at mid-code the transfer bench's first point at ss_cold
+in low-power mode came from the fallback, 89 mV above its neighbours.
+
+Correction stage kept out of the signed-off channel
+---------------------------------------------------
+
+A trial run of every bench of signoff/logsense.toml with logsense_tc at mid-code between vlog and
+the buffer (schematic stage, extracted photoreceptor and bias generator) met the slope,
+bandwidth, wake-up (11.3 us at ss_cold), stability and channel rows, and missed four locked rows:
+
+* offset_sigma, 11.3 mV at ss_cold against 10 mV. The stage's gain of 1.3 at ss_cold multiplies
+  the photoreceptor's offset, and the stage adds about 9.5 mV of its own. The degeneration
+  resistors of the two loops' pairs carry 100 nA across 0.95 Mohm of rhigh, so their mismatch
+  alone gives millivolts, and the half-size copies and the turnaround mirror add the rest.
+* output_noise, 1.52 mV rms at ff_hot against 1.5 mV, about 1.2 mV from the stage against its
+  budget of 0.6 mV.
+* supply_low_power, 2.07 uA at typ against 2 uA. The stage draws about 0.78 uA in low-power mode
+  against its budget of 0.5 uA: I0 must exceed the largest signal current at ss_cold, where the
+  core's PTAT current is 0.58 of typ, and the 12 Mohm divider and the output stage's sink add
+  100 nA each.
+* log_deviation at ss_cold, from the fallback operating point of the previous note.
+
+The project rows channel_low_power and channel_fast_clock failed as well, as the minimum waits were
+set without the stage. The stage, its trim bench and the corrected analog top are committed, and
+the locked rows are still judged on the channel without it, as listed in signoff/pending. The
+next cut needs a class-AB or lower-current voltage-to-current converter, so that I0 and R1 set
+less offset and current, loops without degeneration resistors or with far longer ones, and a
+robust operating point.

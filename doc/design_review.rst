@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, a second review of the plan and the
 specification followed, and the landed first cut was reviewed as netlists and benches (rows F1 to
-F8). Each row below is a case that held, its severity, the fix or the reason for none, and the run
+F8). The signed-off design was then reviewed (rows D1 to D8, N1, H1 and H2), and so was the plan of
+the temperature correction (rows T1 to T5). Each row below is a case that held, its severity, the fix or the reason for none, and the run
 that covers it with its figure at typ. Rows R1 to S5 give figures from the schematic, simulated by
 the named bench under ``signoff sim signoff/logsense.toml BENCH --corner typ`` unless the row says
 otherwise. Rows F1 to F8 give figures from ``signoff run signoff/logsense.toml`` or the named
@@ -150,8 +151,8 @@ from its schematic.
        26 mV from the settled output at typ, and a low-power wake-up after 20 clocks was still
        6 to 23 mV off at 1 nA.
      - Wrong samples
-     - The RTL holds a minimum wait for each mode as a local constant, 6 clocks in fast mode and
-       16 in low-power mode. They cover the slowest 10 nA wake-up to 5 mV over the five corners,
+     - The RTL holds a minimum wait for each mode as a local constant, then 6 clocks in fast mode
+       and 16 in low-power mode, now times (D1). They cover the slowest 10 nA wake-up to 5 mV over the five corners,
        4.81 us and 13.35 us at ss_cold, including wake-ups that follow a sample after gaps of 2 to
        100 us. The channel bench runs at the minimum waits, and a project row holds its two
        low-power samples.
@@ -177,4 +178,119 @@ from its schematic.
      - runs/wake_up_pair.txt, wake_up_dark: at typ 263 mV above the 373 mV dark level at the fast
        minimum wait and 226 mV at 20 clocks, within 5 mV after 39 ms. At ss_hot 179 mV and
        137 mV, within 5 mV after 1.8 ms
-
+   * - D1
+     - The minimum waits were counted in clocks, 6 and 16. At a 50 MHz clock the fast wait is
+       0.12 us, while at ss_cold vlog is not even released until 0.9 us.
+     - Wrong samples at a fast clock
+     - The minimum waits are times, FAST_MINIMUM_WAIT_NS 9400 and LOW_POWER_MINIMUM_WAIT_NS 19700,
+       converted to clocks by the parameter CLOCK_PERIOD_NS (default 20) rounding up. Each
+       co-simulated bench builds the sequencer for its own clock, and a project row runs the fast
+       wake-ups on a 10 MHz clock.
+     - logic at 1000 ns and 100 ns: failures 0. channel_fast_clock: 0.0007 mV
+   * - D2
+     - At ff_hot and 10 pA, Mfb carries 21.5 pA in fast mode against 20 pA of light and dark
+       current, and the design notes called the rest untraced.
+     - Wrong reading in the dark, documentation
+     - Traced to gate tunnelling of the pair's inverting device, 5.6 and 7.2 pA towards first less
+       4.1 and 2.1 pA from the tail (fast, low power). No fix: a cascode holding the drain at pd
+       leaves the gate-to-source part and reverses the net current. The datasheet gives the floor.
+     - runs/pd_leakage.txt at ff_hot: net pair gate current 1.5 pA (fast) and 5.1 pA (low power)
+       out of pd, balance of pd within 0.007 pA
+   * - D3
+     - The bench photodiode's clamp carried ngspice's gmin, 0.63 pA at ff_hot, which the model's
+       leakage parameters absorbed.
+     - Bench error
+     - A linear source beside the clamp returns the diode's gmin current. A behavioural clamp in
+       its place left 29 of 100 offset samples at typ unconverged.
+     - transfer at ff_hot: 100 pA output 573.18 to 572.94 mV (fast). model at ff_hot: leakage
+       3.03 to 2.33 pA (fast)
+   * - D4
+     - Xhold_vref (0.5 um by 0.13 um) leaked 572 pA out of vref at ff_hot with en high, 2.6 % of
+       iref.
+     - Costs level accuracy
+     - Longer thin-oxide switches leaked more. Xhold_vref is now an sg13_hv_nmos of 0.3 um by
+       1 um, redrawn, which leaks 0.40 pA.
+     - operating point at ff_hot and 1 nA: 0.40 pA. logsense_pr: DRC 0, LVS match
+   * - D5
+     - start_up loaded the bias generator with a diode and a single device standing in for the
+       photoreceptor.
+     - Bench error
+     - start_up loads the bias generator with logsense_pr (photodiode at 10 nA), logsense_buf with
+       2 pF and the analog top's wire loads.
+     - start_up: worst 1.945 us at ss_cold (logsense_bias configuration)
+   * - D6
+     - The photoreceptor's PMOS tail mirror was drawn side by side while the README called it
+       interdigitated.
+     - Documentation and matching
+     - The bias, tail and load devices share one common-centroid row (bias, load, load, tail,
+       tail, load, load, bias) with end dummies.
+     - logsense_pr: DRC 0, LVS match, doc/logsense_pr_layout.png
+   * - D7
+     - Reset drops bias_en and mode on one edge, the race that F7 removed for a start.
+     - None
+     - No fix. The channel is being unbiased, so the mode it sees for a moment is harmless, and
+       the reset test needs both outputs known at once.
+     - logic: unknown_outputs 0, counting every trim bit
+   * - D8
+     - The offset row's 30 fixed samples read 4.60 mV at typ, while 100 samples read about 6.2 to
+       6.8 mV.
+     - Margin smaller than it looked
+     - The row stays as locked. ``make offset-samples`` records 100 samples at typ and ss_cold,
+       and the documents give both figures.
+     - runs/offset_samples.txt: 6.82 mV at typ and 6.93 mV at ss_cold
+   * - N1
+     - ``make channel`` failed on a fresh clone, as it did not build the layouts that its
+       configuration simulates.
+     - Blocks the first command
+     - The target depends on the layouts and the sequencer.
+     - a fresh clone: channel_sweep fit error 0.267 mV
+   * - H1
+     - A dimming step from 1 uA to 1 nA in low-power mode undershoots by about 100 mV before the
+       photocurrent drains pd.
+     - Slow low-power readings after dimming
+     - None in the circuit yet. The datasheet gives light steps in each mode.
+     - light_step (runs/datasheet_corners.txt): fast 11.4 us, no undershoot; low power 53 us,
+       97 mV undershoot
+   * - H2
+     - Ripple on vdda reaches vout amplified near 100 kHz.
+     - Supply rejection
+     - None yet. The datasheet gives the gain from vdda to vout against frequency.
+     - supply_rejection (runs/datasheet_corners.txt): 0.587 at 100 Hz, 1.35 at 100 kHz, fast
+   * - T1
+     - A PTAT level term cancelled by a ratiometric one would read 0.09 decade high at 1.08 V after
+       a trim at 1.20 V.
+     - Breaks the trimmed reading
+     - Both terms of the level correction are ratios of vdda: vr from a divider with rppd in its
+       lower arm against vmid's divider of rhigh alone. The trim bench trims at 1.20 V and reads at
+       the corner's supply.
+     - trim on logsense_afe_corrected: reading 0.014 decade at typ, 0.086 at ff_hot (1.32 V)
+   * - T2
+     - With the stage in the channel and the model unchanged, the model misses the channel by
+       about 52 mV at ff_hot.
+     - Breaks model_agreement
+     - The stage is kept out of the signed-off channel until the model carries its gain, level and
+       trim steps, and until the locked rows hold with it (design notes).
+     - model: 0.47 mV worst on the channel without the stage. signoff/pending lists the rest
+   * - T3
+     - A trim of +-25 % did not reach slow transistors with fast resistors.
+     - Breaks the trimmed slope
+     - S0 = 75 mV/decade and a slope trim from 0.80 to 1.35 of the typ gain in 64 steps, as binary
+       segments of R2. ``make trim-record`` runs the crossed corners too.
+     - trim: slope_trim 23 at typ, 15 at ss, 44 at ff. runs/trim.txt: 7 with ff and slow
+       passives, at most 2.1 % and 0.073 decade, and no converged operating point at ss with fast
+       passives
+   * - T4
+     - A default clock period of 1000 ns would leave the flow's netlist with a fast minimum of
+       10 clocks, 0.2 us at 50 MHz.
+     - Wrong samples at a fast clock
+     - CLOCK_PERIOD_NS defaults to 20, the flow passes 20, and flow/run.sh stops when the parameter
+       and the constraint's period differ.
+     - flow: setup 12.66 ns, hold 0.117 ns, no violation. tests/test_flow.py: a copy whose
+       period differs stops before synthesis
+   * - T5
+     - 3 Mohm of rppd carries about 0.6 pF, so the stage cannot reach 1 MHz within its current.
+     - Budget
+     - The stage's budget is 400 kHz in fast mode, 100 kHz in low-power mode and 0.5 uA in
+       low-power mode.
+     - development decks: 370 to 390 kHz fast and 144 to 184 kHz low power at typ. In the channel
+       trial the stage drew about 0.78 uA in low-power mode, over its budget (design notes)

@@ -10,7 +10,10 @@ by a two-stage amplifier, holds the photodiode at vref, and its gate becomes the
 is the source of a replica of the feedback device whose gate sits at vmid and which carries
 iref = 10 nA, so the output is vmid + S log10(I / iref) with no threshold voltage in it. A
 self-biased bias generator with a fast and a low-power mode, an output buffer and a SystemVerilog
-sequencer that powers the channel ahead of each sample complete the channel.
+sequencer that powers the channel ahead of each sample complete the channel. A trimmed
+temperature-correction stage, logsense_tc, is being added between the photoreceptor and the buffer.
+It is built and trimmed on a channel of its own, logsense_afe_corrected, and is not yet part of the
+signed-off channel (see Temperature correction).
 
 ```
                  vdda                                                     vddd
@@ -76,8 +79,8 @@ the extracted cells.
 
 | Cell | Size | Matching |
 |---|---|---|
-| logsense_pr | 90.4 um by 31.3 um | Mfb and Mref interdigitated with dummies, the input pair in common centroid in its own well, mirrors interdigitated, a tie ring around each group |
-| logsense_bias | 95.2 um by 77.4 um | the 18-unit core pair in common centroid, PMOS mirrors interdigitated, the core resistor and the 50 vmid segments in one array of 55 rhigh bars with a dummy at each end |
+| logsense_pr | 90.4 um by 31.3 um | Mfb and Mref interdigitated with dummies, the input pair in common centroid in its own well, the NMOS mirrors interdigitated, the PMOS bias, tail and load in one common-centroid row (bias, load, load, tail, tail, load, load, bias), a tie ring around each group |
+| logsense_bias | 95.7 um by 77.4 um | the 18-unit core pair in common centroid, PMOS mirrors interdigitated with the ib_tc unit among them, the core resistor and the 50 vmid segments in one array of 55 rhigh bars with a dummy at each end |
 
 ![logsense_pr layout](doc/logsense_pr_layout.png)
 
@@ -95,9 +98,16 @@ remakes the two pictures in doc/ from it with layout/picture.py.
 | | pd | inout | photodiode cathode, held at vref |
 | | vout | out | buffered log output for the ADC |
 | | en, mode | in | enable, and high for fast mode, from kit buffers on vddd |
-| logsense_seq | clk, rst_n | in | bench clock, asynchronous active-low reset |
+| logsense_seq | clk, rst_n | in | system clock, asynchronous active-low reset |
 | | start, mode_req, wait_cycles[15:0] | in | sample request, requested mode, wait in clocks |
+| | slope_trim_req[5:0], level_trim_req[4:0] | in | trim codes, taken at a start from idle |
 | | bias_en, mode, valid | out | channel enable and mode through kit buffers, sample flag |
+| | slope_trim[5:0], level_trim[4:0] | out | trim codes for logsense_tc through kit buffers, mid-code after reset |
+| logsense_afe_corrected | the ports of logsense_afe, and slope_trim5 to slope_trim0, level_trim4 to level_trim0 | in | the channel with logsense_tc, static trim codes |
+
+logsense_bias also delivers ib_tc, a copy of its core current of about 50 nA at typ that does not
+change with the mode, to bias logsense_tc. In the signed-off channel it carries only its wire
+load.
 
 The output is relative to vdda. At the photocurrent iref the output sits at vmid, 0.58 vdda, and a
 decade of light moves it by S, so the ADC must take vdda as its reference. A fixed reference would
@@ -183,13 +193,75 @@ two threads with a fixed router seed. It prints the worst setup slack at the slo
 hold slack at the fast corner and the routing, antenna and DRC violations. Results stay in
 build/flow, and a run takes about three minutes.
 
+## Temperature correction
+
+The slope S = n (kT/q) ln 10 rises by about a quarter from 0 to 85 C, and iref, a PTAT current over
+rhigh, rises 1.78 times, so the output at a fixed light moves by about half a decade of light over
+temperature. logsense_tc sits between vlog and the buffer and gives
+
+    vcorr = vr + (R2 / R1) (vlog - vmid)
+
+R1 is 3 Mohm of rppd and R2 about 3.3 Mohm of rhigh, so the gain falls with temperature as the
+slope rises. vr is a divider of vdda whose lower arm is a fifth rppd, so it rises by about
+0.13 mV/K at 1.2 V as the output at a fixed light falls with iref. vr and vmid are both ratios of
+vdda, so a die trimmed at 1.20 V reads right at 1.08 V and 1.32 V. vlog and vmid reach only gates.
+The design notes describe the circuit and the faults met while building it.
+
+```
+ vlog ---[loop: OTA + PMOS source]--- R1/2 --+-- R1/2 ---[loop: OTA + PMOS source]--- vmid
+                 |                           |                      |
+             copy, 1/2                 sink, 2 I0               copy, 1/2
+                 |                                                  |
+          NMOS mirror ---------------> summing <--------------------+
+                                          |  R2 (slope trim)
+                          vr --[amplifier]+----------- vcorr --> logsense_buf
+                          (level trim)
+```
+
+| Trim | Bits | Range | Step | Mid-code |
+|---|---|---|---|---|
+| slope_trim | 6 | 0.80 to 1.35 of the typ gain | 0.87 % of the typ gain | 32 |
+| level_trim | 5 | about +-26 mV at 1.2 V, ratiometric | 1.4e-3 vdda, 0.022 decade | 16 |
+
+The codes are found once, at the test temperature of 27 C and 1.20 V. The tester forces 1 nA and
+100 nA at pd and sets slope_trim so that the two outputs differ by 2 S0 = 150 mV, then sets
+level_trim so that the output at 1 nA is 0.58 vdda - S0, 621 mV. The host writes both codes into
+slope_trim_req and level_trim_req, and the sequencer copies them at the next start from idle.
+
+The trim bench runs that procedure at each corner's process and then the transfer at the corner's
+own temperature and supply, in both modes. On logsense_afe_corrected (logsense_pr and logsense_bias
+extracted, logsense_tc and the buffer from their schematics), `signoff sim tests/cases/trim.toml
+trim` at the five locked corners gives:
+
+| Corner | slope_trim | level_trim | Trimmed slope error | Trimmed reading error | Untrimmed slope error | Untrimmed reading error |
+|---|---|---|---|---|---|---|
+| typ | 23 | 12 | 0.14 % | 0.014 decade | 8.0 % | 0.26 decade |
+| ss_cold | 15 | 11 | 1.76 % | 0.067 decade | 14.1 % | 0.46 decade |
+| ss_hot | 15 | 11 | 0.88 % | 0.035 decade | 17.0 % | 0.44 decade |
+| ff_cold | 44 | 10 | 1.01 % | 0.028 decade | 9.5 % | 0.34 decade |
+| ff_hot | 44 | 10 | 0.71 % | 0.086 decade | 9.2 % | 0.42 decade |
+
+Each error is the worse of the two modes. The slope error is the fitted slope from 100 pA to 1 uA
+against 75 mV/decade, and the reading error the largest distance from 0.58 vdda + S0 log10(I / 10 nA)
+in decades. The project's bounds for both rows are 3 % and 0.1 decade.
+
+The goals are 1 % and 0.03 decade, met at typ alone. Untrimmed, at mid-code, the slope is off by up
+to 17 % and the reading by up to 0.46 decade. runs/trim.txt records the same bench at the crossed
+corners as well, where it gives at most 2.1 % and 0.073 decade. At ss with fast passives no
+operating point converged without ngspice's transient fallback, so those two have no figure.
+
+The stage is not yet in the signed-off channel. A trial of every bench of signoff/logsense.toml with
+the stage at mid-code missed the offset, noise and low-power supply rows, as the design notes
+describe, so logsense_afe stays without it and signoff/pending lists the stage's rows and parts.
+
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation
 library, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest,
 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds each
-row not yet met and each part still to be built. It is empty now.
+row not yet met and each part still to be built. It now lists the parts of the temperature
+correction that are not yet in the signed-off channel, none of which fails a row.
 
 Run the whole channel at typ, with the sequencer co-simulated, and print its five samples from
 100 pA to 1 uA:
@@ -207,6 +279,10 @@ Longer runs outside CI record their results in runs/:
 
 | Target | Runs | Record |
 |---|---|---|
+| `make offset-samples` | the offset bench with 100 samples at typ and ss_cold | runs/offset_samples.txt |
+| `make pd-leakage` | every current on pd at 10 pA and ff_hot, both modes | runs/pd_leakage.txt |
+| `make datasheet-corners` | light steps, supply rejection and the currents on pd at the five corners | runs/datasheet_corners.txt |
+| `make trim-record` | the trim bench on logsense_afe_corrected at the locked and crossed corners | runs/trim.txt |
 | `make skewed-transfer` | transfer at the skewed process corners at 1.08 V | runs/skewed_transfer.txt |
 | `make crossed-corners` | transfer, bandwidth, start_up, wake_up and stability at the crossed corners of tests/cases/crossed_corners.toml | runs/crossed_corners.txt |
 | the `signoff sim` commands listed in the record | two wake-ups with a gap at the five corners, and the dark wake-up at typ and ss_hot, both modes, on tests/cases/wake_up_pair.toml | runs/wake_up_pair.txt |
@@ -217,7 +293,7 @@ Longer runs outside CI record their results in runs/:
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and the analog top logsense_afe with its blocks and wire loads |
+| circuits | one SPICE subcircuit a block, the analog top logsense_afe with its blocks and wire loads, and logsense_afe_corrected, the same top with logsense_tc |
 | layout | one klayout.db script a drawn cell, and the picture script |
 | benches | one ngspice deck a bench, the photodiode and pin-driver models, the sequencer's co-simulation wrapper, and the measurement script |
 | rtl | the sequencer, its d_cosim shell, the real-number model and its corner parameters |
