@@ -140,14 +140,14 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
    * - Deviation from the straight line
      - 100 pA to 1 uA, each mode
      -
-     - 0.38 mV
-     - 2.8 mV (ff_hot)
+     - 0.48 mV
+     - 2.6 mV (ff_hot)
      - transfer
    * - Output noise
      - 1 Hz to 1 MHz, 10 nA, fast mode, shot noise included
      -
      - 0.92 mV rms
-     - 0.98 mV rms (ff_hot)
+     - 0.99 mV rms (ff_hot)
      - noise
    * - Bandwidth, fast mode
      - 10 nA
@@ -164,8 +164,8 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
    * - Output offset, sigma
      - 1 nA, 30 mismatch samples a corner, untrimmed
      -
-     - 4.60 mV
-     - 4.75 mV (ss_cold)
+     - 6.26 mV
+     - 6.32 mV (ss_cold)
      - offset
    * - Wake-up to 5 mV
      - 10 nA, fast mode, photodiode discharged
@@ -201,7 +201,7 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
      - from enable and from a supply ramp
      -
      - 1.41 us
-     - 1.93 us (ss_cold)
+     - 1.95 us (ss_cold)
      - start_up
 
 The offset row's 30 fixed samples estimate the sigma only to about 13 %. With 100 samples
@@ -768,27 +768,27 @@ at that corner, for example::
 Drive vdda with the corner's supply. ``make model-parameters`` regenerates the file from the model
 bench at the five corners.
 
-.. list-table:: Model against the extracted channel (model bench)
+.. list-table:: Model against the extracted channel (model bench of signoff/logsense.toml)
    :header-rows: 1
 
    * - Corner
      - Error at 1 nA, fast / low power
      - Largest error, 10 pA to 1 uA, fast / low power
    * - typ
-     - 0.14 / 0.13 mV
-     - 1.17 / 1.19 mV
+     - 0.19 / 0.18 mV
+     - 1.61 / 1.30 mV
    * - ss_cold
-     - 0.07 / 0.06 mV
-     - 2.59 / 0.82 mV
+     - 0.06 / 0.06 mV
+     - 2.12 / 2.44 mV
    * - ss_hot
-     - 0.09 / 0.19 mV
-     - 1.97 / 1.97 mV
+     - 0.10 / 0.20 mV
+     - 1.99 / 1.99 mV
    * - ff_cold
-     - 0.13 / 0.12 mV
-     - 0.80 / 0.78 mV
+     - 0.19 / 0.11 mV
+     - 1.84 / 4.33 mV
    * - ff_hot
-     - 0.32 / 0.49 mV
-     - 1.66 / 1.91 mV
+     - 0.31 / 0.47 mV
+     - 1.69 / 1.92 mV
 
 The model's fast-mode wake-up at 1 nA agrees with the transistors within 0.4 mV 20 us after
 enable. In low-power mode the transistors dip up to 5 mV below the settled level before they
