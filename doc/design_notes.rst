@@ -458,7 +458,12 @@ bandwidth, wake-up (11.3 us at ss_cold), stability and channel rows, and missed 
   degeneration resistors alone. The degeneration lowers each pair's transconductance, so the
   mismatch of its load mirror counts for more at the input.
 * output_noise, 1.52 mV rms at ff_hot against 1.5 mV, about 1.2 mV from the stage against its
-  budget of 0.6 mV.
+  budget of 0.6 mV. A development .noise deck of the stage and the buffer alone, driven by a
+  noiseless vlog and vmid (typ, fast mode, 1 Hz to 1 MHz), gives 1.01 mV rms. The load mirrors of
+  the three amplifiers lead, 0.72 and 0.76 mV for the output amplifier's two, then the copies, the
+  stage's bias diode and the output amplifier's degeneration resistors. Both kinds of poly
+  resistor make noise there, 0.10 mV for each rppd segment of R1 and 0.12 to 0.14 mV for the
+  larger rhigh segments of R2.
 * supply_low_power, 2.07 uA at typ against 2 uA. The stage draws about 0.78 uA in low-power mode
   against its budget of 0.5 uA: I0 must exceed the largest signal current at ss_cold, where the
   core's PTAT current is 0.58 of typ, and the 12 Mohm divider and the output stage's sink add
