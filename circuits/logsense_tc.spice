@@ -22,7 +22,7 @@ Xbias ib_tc ib_tc vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u
 Xsink middle ib_tc vss vss sg13_lv_nmos w=4u l=2u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input loop, in_copy held at in
-* tail 25 nA in low-power mode and 100 nA in fast mode
+* tail 25 nA in low-power mode and 200 nA in fast mode
 Xin_tail_low in_tail ib_tc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xin_tail_fast in_tail_leg ib_tc vss vss sg13_lv_nmos w=3.5u l=2u ng=7 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 Xin_tail_switch in_tail mode in_tail_leg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -30,10 +30,12 @@ Xin_tail_switch in_tail mode in_tail_leg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0
 * W/L 2.5 raises its Vgs, which keeps the output device out of triode at the top of the range.
 Xin_sense in_mirror in_feedback in_sense_source vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xin_input in_drive in in_input_source vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* load in weak inversion, so in_mirror stays above the tail at the top of the input range, and
-* small, so its mirror pole stays above 1 MHz at 12 nA
+* 0.95 Mohm in each source holds the fast tail's unity-gain frequency near that of 50 nA, with four
+* times its slew rate for the compensation capacitor's swing at wake-up
 Xin_sense_degeneration in_sense_source in_tail vss rhigh w=0.5u l=73.33u b=3
 Xin_input_degeneration in_input_source in_tail vss rhigh w=0.5u l=73.33u b=3
+* load in weak inversion, so in_mirror stays above the tail at the top of the input range, and
+* small, so its mirror pole stays above 1 MHz at 12 nA
 Xin_load_diode in_mirror in_mirror vdda vdda sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xin_load_out in_drive in_mirror vdda vdda sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * source of I0 + i into in_copy, two units of the copy
@@ -83,7 +85,7 @@ Xcopy_out copy_drain copy_mirror vss vss sg13_lv_nmos w=2u l=20u ng=1 as=0.68p a
 
 * output amplifier, summing node held at vr, R2 from out
 * Two stages, because a single NMOS-input stage cannot pull out below its own tail, about 0.55 V.
-* first stage, tail 25 nA in low-power mode and 100 nA in fast mode
+* first stage, tail 25 nA in low-power mode and 200 nA in fast mode, 0.48 Mohm in each source
 Xout_tail_low out_tail ib_tc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xout_tail_fast out_tail_leg ib_tc vss vss sg13_lv_nmos w=3.5u l=2u ng=7 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 Xout_tail_switch out_tail mode out_tail_leg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,7 +95,8 @@ Xout_sense_degeneration out_sense_source out_tail vss rhigh w=0.5u l=73.33u b=1
 Xout_reference_degeneration out_reference_source out_tail vss rhigh w=0.5u l=73.33u b=1
 Xout_load_diode out_mirror out_mirror vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xout_load_out out_first out_mirror vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* second stage, 100 nA sink in both modes, above the largest R2 current at every corner
+* second stage, 100 nA sink in low-power mode and 150 nA in fast mode, above the largest R2 current
+* at every corner
 Xout_driver out out_first vdda vdda sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 Xout_sink out ib_tc vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xout_sink_fast out_sink_leg ib_tc vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -113,7 +116,8 @@ Xr2_4 r2_8 r2_4 vss rhigh w=0.5u l=31.4u b=0
 Xr2_2 r2_4 r2_2 vss rhigh w=0.5u l=15.7u b=0
 Xr2_1 r2_2 summing vss rhigh w=0.5u l=7.84u b=0
 * Each PMOS shorts its segment while its bit is low. The segments sit at the summing node, whose
-* voltage vr keeps them on with about 1.5 kohm at ss_cold, small against the 25 kohm step.
+* voltage vr keeps the switches on. They are 3 um wide, as 10 um ones loaded the summing node and
+* cost the output loop phase.
 Xslope5 r2_03 slope_trim5 r2_32 vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xslope4 r2_32 slope_trim4 r2_16 vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xslope3 r2_16 slope_trim3 r2_8 vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -123,8 +127,8 @@ Xslope0 r2_2 slope_trim0 summing vdda sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad
 * zero across R2 for the summing node's capacitance
 Xr2_bypass out_feedback summing cap_cmim w=11u l=11u
 
-* vr divider, 0.58 vdda at mid-code, rising with temperature
-* A fifth of the lower arm is rppd and the rest rhigh, so vr rises by about 0.13 mV/K at 1.2 V,
+* vr divider, 0.58 vdda at mid-code, rising with temperature, 100 nA at 1.2 V
+* A fifth of the lower arm is rppd and the rest rhigh, so vr rises by about 0.16 mV/K at 1.2 V,
 * as the output falls when iref rises. Both arms scale with vdda, so the level stays ratiometric.
 Xdivider_enable divider_top en_b vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xupper1 divider_top upper_1 vss rhigh w=0.5u l=73.33u b=6

@@ -383,7 +383,7 @@ leave (vlog - vmid) / R1 for R2. A two-stage amplifier holds the summing node at
 that current into vcorr. The slope trim shorts binary segments of R2 with PMOS switches at the
 summing node, where vr keeps them on, and the level trim shorts binary segments at the bottom of
 the vr divider with NMOS switches. The lower arm of the divider is a fifth rppd, so vr rises about
-0.13 mV/K at 1.2 V as the output at a fixed light falls with iref. Both vr and vmid are ratios of
+0.16 mV/K at 1.2 V as the output at a fixed light falls with iref. Both vr and vmid are ratios of
 vdda, so the level correction carries no supply dependence of its own. A trimmed mirror ratio was
 ruled out because a 0.9 % step of a strongly inverted copy at 25 nA would need a device far
 longer than a millimetre.
