@@ -371,6 +371,15 @@ reference's final value as the dark level. At 10 nA the same reference settles w
 microseconds, so the channel bench's reference is not affected.
 
 
+Channel bench timing after the longer minimum waits
+---------------------------------------------------
+
+With the minimum waits as times of 9.4 and 19.7 us, the channel bench's second fast sample fell
+after the settled reference channel had already switched to low-power mode, and the bench read a
+false 24.4 mV at typ. The starts moved to 3.5, 34.5, 59.5 and 84.5 us and the reference's mode
+change to 50 us, keeping the 18 us gap before the second fast wake-up and the shortest gap before
+the second low-power one (channel, 0.0019 mV worst in fast mode in the CI run).
+
 Topology of the correction stage
 --------------------------------
 
@@ -456,14 +465,16 @@ bandwidth, wake-up (11.3 us at ss_cold), stability and channel rows, and missed 
   in turn, gave 7.2 mV of offset at vcorr in all: 5.1 mV from the two input loops, 4.5 mV from the
   copies and the turnaround mirror, 3.3 mV from the output amplifier and 1.1 mV from the
   degeneration resistors alone. The degeneration lowers each pair's transconductance, so the
-  mismatch of its load mirror counts for more at the input.
+  mismatch of its load mirror counts for more at the input. Without the degeneration resistors, and with the
+  fast tails of 50 and 100 nA that they replaced, the same deck gives 5.1 mV, still above the
+  stage's budget of 4 mV.
 * output_noise, 1.52 mV rms at ff_hot against 1.5 mV, about 1.2 mV from the stage against its
   budget of 0.6 mV. A development .noise deck of the stage and the buffer alone, driven by a
   noiseless vlog and vmid (typ, fast mode, 1 Hz to 1 MHz), gives 1.01 mV rms. The load mirrors of
   the three amplifiers lead, 0.72 and 0.76 mV for the output amplifier's two, then the copies, the
   stage's bias diode and the output amplifier's degeneration resistors. Both kinds of poly
   resistor make noise there, 0.10 mV for each rppd segment of R1 and 0.12 to 0.14 mV for the
-  larger rhigh segments of R2.
+  larger rhigh segments of R2. Without the degeneration resistors the deck gives 0.95 mV.
 * supply_low_power, 2.07 uA at typ against 2 uA. The stage draws about 0.78 uA in low-power mode
   against its budget of 0.5 uA: I0 must exceed the largest signal current at ss_cold, where the
   core's PTAT current is 0.58 of typ, and the 12 Mohm divider and the output stage's sink add
