@@ -157,8 +157,9 @@ noise bench writes (noise_devices.txt, ``signoff sim signoff/logsense.toml noise
 The bench now prints the shares by block (noise_share_*_pct), which also work on the extracted
 cells. The row holds with a third of the limit to spare, so nothing was changed in the circuit. In
 the layouts vref and vmid stay short and inside their own clusters. No logic track runs beside them
-except en_b, a 1 um Metal1 run about 0.4 um from the vref via at Xhold_vref, whose gate it is, so no
-grounded shield was drawn. A later noise reduction should start at the divider, whose noise falls
+except en_b, whose gate at Xhold_vref sits on vref. Since the switch became a thick-oxide device,
+en_b runs 1.9 um in Metal1 about 0.3 um from the switch's vref via (from the coordinates of
+layout/logsense_pr.py), and no grounded shield was drawn. A later noise reduction should start at the divider, whose noise falls
 with its resistance, and at a longer iref stack.
 
 Device probes on the extracted photoreceptor
@@ -337,7 +338,7 @@ Leakage of the vref hold switch
 -------------------------------
 
 Xhold_vref, a 0.5 um by 0.13 um thin-oxide NMOS, drew 572 pA out of vref at ff_hot with en high,
-2.6 % of iref, in an operating point of the channel at 1 nA. Longer thin-oxide devices leaked more,
+2.6 % of iref, in an operating point of the channel at 1 nA (schematic). Longer thin-oxide devices leaked more,
 because they have the lower threshold (4.7 nA at 0.5 um, 3.7 nA at 2 um), and four short ones in
 series still leaked 71 pA. The switch is now an sg13_hv_nmos of 0.3 um by 1 um, which leaks
 0.40 pA at ff_hot and still pulls vref down with about 1.6 uA at ss_cold. It is the first

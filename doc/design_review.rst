@@ -210,7 +210,7 @@ from its schematic.
      - Costs level accuracy
      - Longer thin-oxide switches leaked more. Xhold_vref is now an sg13_hv_nmos of 0.3 um by
        1 um, redrawn, which leaks 0.40 pA.
-     - operating point at ff_hot and 1 nA: 0.40 pA. logsense_pr: DRC 0, LVS match
+     - operating point at ff_hot and 1 nA, schematic: 0.40 pA. logsense_pr: DRC 0, LVS match
    * - D5
      - start_up loaded the bias generator with a diode and a single device standing in for the
        photoreceptor.

@@ -207,7 +207,9 @@ temperature. logsense_tc sits between vlog and the buffer and gives
 R1 is 3 Mohm of rppd and R2 about 3.3 Mohm of rhigh, so the gain falls with temperature as the
 slope rises. vr is a divider of vdda whose lower arm is a fifth rppd, so it rises by about
 0.16 mV/K at 1.2 V as the output at a fixed light falls with iref. vr and vmid are both ratios of
-vdda, so a die trimmed at 1.20 V reads right at 1.08 V and 1.32 V. vlog and vmid reach only gates.
+vdda, so a die trimmed at 1.20 V needs no second trim at another supply. The trim bench reads
+every corner at its own supply, 1.08 V at ss and 1.32 V at ff, and the crossed corners at the other
+ends. vlog and vmid reach only gates.
 The design notes describe the circuit and the faults met while building it.
 
 ```
