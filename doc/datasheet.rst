@@ -604,7 +604,7 @@ beyond the final value (``make datasheet-corners``, runs/datasheet_corners.txt, 
 Each dimming entry gives the settling to 5 mV and the undershoot below the final value. The
 brightening steps pass their final value by less than 0.05 mV.
 
-A continuous low-power reading after a dimming step therefore needs about 60 us, while a sampled
+A continuous low-power reading after a dimming step therefore needs up to about 64 us, while a sampled
 one starts from the bias-off state and is covered by the waits above.
 
 Supply rejection
