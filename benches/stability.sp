@@ -33,6 +33,7 @@ Bphoto pd 0 I = pow(10, v(decade))
 set wr_singlescale
 set wr_vecnames
 save vlog feedback vout buffer_feedback i(Vprobe) i(Vprobe_buffer)
+save pd xblocks.xphotoreceptor.tail xblocks.xphotoreceptor.first
 
 * Each mode starts from a reset circuit. When the mode source was only lowered after the fast runs,
 * the low-power point converged at ss_cold only by ngspice's transient fallback.
@@ -53,6 +54,18 @@ foreach level 1 0
     alter Iprobe acmag = 0
     ac dec 20 100 1g
     let voltage_ratio = -v(vlog) / v(feedback)
+    * Mirror pole of the amplifier, the -3 dB frequency of the diode node against the inverting
+    * device's gate-source voltage, gm_pair / (gm_diode + s C_first). The source is probed rather than
+    * vref, which follows pd through the pair at a few megahertz. Read at 10 nA, since the amplifier's
+    * bias does not follow the photocurrent, and by node name, which the extraction keeps.
+    if $decade = -8
+      let mirror_db = db(v(xblocks.xphotoreceptor.first) / (v(pd) - v(xblocks.xphotoreceptor.tail)))
+      meas ac mirror_low find mirror_db at=1k
+      let mirror_corner = mirror_low - 3.0103
+      meas ac mirror_pole when mirror_db=$&mirror_corner fall=1
+      let mirror_pole_{$mode}_mhz = mirror_pole / 1e6
+      print mirror_pole_{$mode}_mhz
+    end
     alter Vprobe acmag = 0
     alter Iprobe acmag = 1
     ac dec 20 100 1g
