@@ -88,6 +88,12 @@ foreach level 1 0
   let level_1n_mv = output_1n * 1000
   print level_ratio level_1n_mv
 
+  * vref at the pair's gate, which the tail's headroom follows, at 1 nA and at the sweep's end, 1 uA
+  meas dc vref_1n find v(xafe.xblocks.vref) at=-9
+  let vref_1n_mv = vref_1n * 1000
+  let vref_1u_mv = v(xafe.xblocks.vref)[length(v(decade)) - 1] * 1000
+  print vref_1n_mv vref_1u_mv
+
   * headroom Vds - Vdsat at both ends of the range
   let buffer_tail = 1000 * (@n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vds] - @n.xafe.xblocks.xbuffer.xtail.nsg13_lv_nmos[vdss])
   let buffer_pair = 1000 * (@n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vds] - @n.xafe.xblocks.xbuffer.xinput.nsg13_lv_nmos[vdss])
