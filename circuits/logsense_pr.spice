@@ -5,11 +5,13 @@
 .subckt logsense_pr vdda vss pd vlog feedback vmid vref ib_pr en ready mode
 
 * feedback device and its replica, drawn interdigitated
-* W/L 64 keeps Mfb below an inversion coefficient of 0.1 at 1 uA and 85 C. The short 0.18 um length
+* W/L 258 keeps Mfb far below an inversion coefficient of 0.1 at 1 uA and 85 C. The short 0.18 um length
 * raises Vgs at iref, which lowers vref and leaves headroom for the amplifier's tail at 1.08 V with
 * fast NMOS and slow PMOS. Sources sit on the inner diffusions to keep leakage and capacitance off pd.
-Xfeedback vdda feedback pd vss sg13_lv_nmos w=11.6u l=0.18u ng=4 as=2.204p ad=3.074p ps=13.12u pd=19.52u
-Xreplica vdda vmid vref vss sg13_lv_nmos w=11.6u l=0.18u ng=4 as=2.204p ad=3.074p ps=13.12u pd=19.52u
+* 8.4 um2 each for about 2 mV of offset at vlog. Widening at the same length raises vref by only
+* n UT ln 4. Sixteen 2.9 um fingers each, in two-finger units.
+Xfeedback vdda feedback pd vss sg13_lv_nmos w=46.4u l=0.18u ng=16 as=8.816p ad=12.296p ps=52.48u pd=78.08u
+Xreplica vdda vmid vref vss sg13_lv_nmos w=46.4u l=0.18u ng=16 as=8.816p ad=12.296p ps=52.48u pd=78.08u
 
 * feedback capacitor
 * 0.25 pF sets the 10 nA signal pole near 200 kHz and bounds the feedback-factor pole-zero ratio near 4.5
@@ -26,20 +28,24 @@ Xmirror_dummy_1 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.3
 Xmirror_dummy_2 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, pd on the inverting side, in its own well tied to the tail
-* Kept at 4 um2 each. A 20 um2 pair coupled 70 mV into the 10 nA vref node while pd charged at wake-up.
-* W/L 16 keeps it in weak inversion for the lowest source-gate drop. Two 4 um fingers each, in common centroid.
-Xinverting first pd tail tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=3.04p ps=8.76u pd=17.52u
-Xnoninverting stage1 vref tail tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* 8 um2 each, about 1.2 mV at vlog. A 20 um2 pair coupled 70 mV into the 10 nA vref node while pd
+* charged at wake-up, so the pair grows no further than the offset needs.
+* W/L 32 keeps it in weak inversion for the lowest source-gate drop. Four 4 um fingers each, in common centroid.
+Xinverting first pd tail tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=4.56p ps=17.52u pd=26.28u
+Xnoninverting stage1 vref tail tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=3.04p ps=17.52u pd=17.52u
 
 * mirror load
-* 2 um2 gates keep the mirror pole above 50 MHz in fast mode. Two 1 um fingers each, interdigitated.
-Xmirror_diode first first vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.38p ad=0.76p ps=2.76u pd=5.52u
-Xmirror_out stage1 first vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* Long and narrow, so that the fast mode's 0.5 uA a side puts it in strong inversion, where its gm and
+* with it the load's share of the offset fall to about 1.3 mV at vlog. Its gates add little to the
+* mirror node, whose pole stays above ten times the loop crossover in both modes.
+* Two 0.3 um fingers each, interdigitated
+Xmirror_diode first first vss vss sg13_lv_nmos w=0.6u l=6u ng=2 as=0.114p ad=0.228p ps=1.36u pd=2.72u
+Xmirror_out stage1 first vss vss sg13_lv_nmos w=0.6u l=6u ng=2 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 
 * output stage
-* Twice the mirror's width at four times its current, since the tail went down to ib_pr. stage1 rests
-* 6 mV above the mirror's gate at typ, which the first stage's gain brings to 0.24 mV at the input.
-* 1 um fingers like the mirror's
+* Sized for its own gm and second pole, not to match the mirror. stage1 rests about 95 mV below the
+* mirror's gate at typ in fast mode, which the first stage's gain and the load's length make negligible
+* at the input.
 Xdriver vlog stage1 vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * current load, also the pull-up that charges pd at wake-up
 Xload vlog ib_pr vdda vdda sg13_lv_pmos w=16u l=2u ng=4 as=3.04p ad=3.04p ps=17.52u pd=17.52u
