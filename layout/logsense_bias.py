@@ -1,77 +1,18 @@
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (ACTIV, METAL, NWELL, POLY, PSD, begin, box, contact, device, index, port,  # noqa: E402
+                  substrate_tie, via, well_tie, wire, write)
 
 try:
     output
 except NameError:
     output = "build/gds/logsense_bias.gds"
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("logsense_bias")
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0)}
-PIN = {1: layout.layer(8, 2), 2: layout.layer(10, 2), 3: layout.layer(30, 2)}
-TEXT = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
-VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0)}
-
-
-# drawing helpers
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(level, x1, y1, x2, y2, width=0.2):
-    # straight metal run between two centre points
-    half = width / 2
-    if y1 == y2:
-        box(METAL[level], min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-    else:
-        box(METAL[level], x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-
-
-def via(level, x, y, landing=None):
-    # one cut with 0.29 um landings; a landing that no wire continues is stretched for the area rules
-    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for metal in (level, level + 1):
-        if metal == landing:
-            box(METAL[metal], x - 0.26, y - 0.14, x + 0.26, y + 0.14)
-        else:
-            box(METAL[metal], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def contact(x, y):
-    box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def port(name, level, x1, y1, x2, y2):
-    box(METAL[level], x1, y1, x2, y2)
-    box(PIN[level], x1, y1, x2, y2)
-    top.shapes(TEXT[level]).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def substrate_tie(x1, y1, x2, y2):
-    # ptap1 strip with Metal1 over its whole width
-    pcell("ptap1", {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"}, x1, y1)
-    box(METAL[1], x1, y1, x2, y2)
-
-
-def well_tie(x1, y1, x2, y2):
-    # ntap1 strip, 1 um across for NBL.a
-    pcell("ntap1", {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"}, x1, y1)
-    box(METAL[1], x1, y1 + 0.03, x2, y2 - 0.03)
+layout, top = begin("logsense_bias")
 
 
 # Transistor rows. A row's units share a bottom edge. Sources and drains run on Metal1 strips into a
@@ -86,9 +27,9 @@ trunk_taps = []      # (net, y) joined to the Metal3 trunk of that net
 
 class Unit:
     def __init__(self, kind, w, l, x, y, left, right, gate):
-        self.cell = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
-        active = pya.Region(self.cell.begin_shapes_rec(ACTIV)).bbox().to_dtype(layout.dbu)
-        gate_poly = pya.Region(self.cell.begin_shapes_rec(POLY)).bbox().to_dtype(layout.dbu)
+        self.cell = device(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+        active = pya.Region(self.cell.begin_shapes_rec(index(ACTIV))).bbox().to_dtype(layout.dbu)
+        gate_poly = pya.Region(self.cell.begin_shapes_rec(index(POLY))).bbox().to_dtype(layout.dbu)
         self.x, self.y, self.l = x, y, l
         self.width = active.width()
         self.top = y + active.height()
@@ -259,7 +200,7 @@ bars += [("vss", "core_res_2"), ("core_res_1", "core_res_2"), ("core_res_1", "co
 head_y = {"south": BAR_Y0 - 0.28, "north": BAR_Y0 + L_UNIT + 0.28}
 for j, ends in enumerate(bars):
     x = BAR_X0 + BAR_PITCH * j
-    pcell("rhigh", {"w": "0.5u", "l": f"{L_UNIT}u", "b": "0"}, x, BAR_Y0)
+    device("rhigh", {"w": "0.5u", "l": f"{L_UNIT}u", "b": "0"}, x, BAR_Y0)
     for end, net in zip(("south", "north"), ends):
         y = head_y[end]
         if j + 1 < len(bars) and bars[j + 1][end == "north"] == net and net != "vss":
@@ -270,10 +211,10 @@ for j, ends in enumerate(bars):
             box(METAL[1], x + 0.02, min(y, tie_y), x + 0.48, max(y, tie_y))
 
 # ties around the resistor array; the north strip also closes the NMOS ring
-substrate_tie(0.0, 0.0, RIGHT, 0.5)
-substrate_tie(0.0, 0.8, 0.5, TOP_TIE - 0.3)
-substrate_tie(0.0, TOP_TIE, N_EAST_TIE + 0.5, TOP_TIE + 0.5)
-substrate_tie(EAST_TIE, 0.8, EAST_TIE + 0.5, TOP_TIE - 0.3)
+substrate_tie(0.0, 0.0, RIGHT, 0.5, cover=True)
+substrate_tie(0.0, 0.8, 0.5, TOP_TIE - 0.3, cover=True)
+substrate_tie(0.0, TOP_TIE, N_EAST_TIE + 0.5, TOP_TIE + 0.5, cover=True)
+substrate_tie(EAST_TIE, 0.8, EAST_TIE + 0.5, TOP_TIE - 0.3, cover=True)
 for x in (0.0, EAST_TIE):
     box(METAL[1], x, 0.0, x + 0.5, TOP_TIE + 0.5)
     box(PSD, x - 0.03, 0.0, x + 0.53, TOP_TIE + 0.5)
@@ -354,8 +295,8 @@ for name, row in n_rows.items():
     row.build("gate_n" if name not in ("dummy_north", "dummy_south") else None, TRUNK["gate_n"])
 
 N_SOUTH_TIE = n_rows["legs"].track_y("pr_fast_drain") - 0.145 - 0.25 - 0.5
-substrate_tie(EAST_TIE + 0.8, N_SOUTH_TIE, N_EAST_TIE + 0.5, N_SOUTH_TIE + 0.5)
-substrate_tie(N_EAST_TIE, N_SOUTH_TIE + 0.8, N_EAST_TIE + 0.5, TOP_TIE - 0.3)
+substrate_tie(EAST_TIE + 0.8, N_SOUTH_TIE, N_EAST_TIE + 0.5, N_SOUTH_TIE + 0.5, cover=True)
+substrate_tie(N_EAST_TIE, N_SOUTH_TIE + 0.8, N_EAST_TIE + 0.5, TOP_TIE - 0.3, cover=True)
 box(METAL[1], EAST_TIE, N_SOUTH_TIE, EAST_TIE + 0.9, N_SOUTH_TIE + 0.5)
 box(METAL[1], N_EAST_TIE, N_SOUTH_TIE, N_EAST_TIE + 0.5, TOP_TIE + 0.5)
 box(PSD, EAST_TIE + 0.5, N_SOUTH_TIE - 0.03, N_EAST_TIE + 0.53, N_SOUTH_TIE + 0.53)
@@ -433,10 +374,10 @@ for row in p_rows.values():
     via(1, P_WEST_TIE + 0.5, row.track_y("vdda"))
 
 # n-well ring
-well_tie(P_WEST_TIE, P_SOUTH_TIE, P_EAST_TIE + 1.0, P_SOUTH_TIE + 1.0)
-well_tie(P_WEST_TIE, P_TOP_TIE, P_EAST_TIE + 1.0, P_TOP_TIE + 1.0)
-well_tie(P_WEST_TIE, P_SOUTH_TIE + 1.3, P_WEST_TIE + 1.0, P_TOP_TIE - 0.3)
-well_tie(P_EAST_TIE, P_SOUTH_TIE + 1.3, P_EAST_TIE + 1.0, P_TOP_TIE - 0.3)
+well_tie(P_WEST_TIE, P_SOUTH_TIE, P_EAST_TIE + 1.0, P_SOUTH_TIE + 1.0, cover=True)
+well_tie(P_WEST_TIE, P_TOP_TIE, P_EAST_TIE + 1.0, P_TOP_TIE + 1.0, cover=True)
+well_tie(P_WEST_TIE, P_SOUTH_TIE + 1.3, P_WEST_TIE + 1.0, P_TOP_TIE - 0.3, cover=True)
+well_tie(P_EAST_TIE, P_SOUTH_TIE + 1.3, P_EAST_TIE + 1.0, P_TOP_TIE - 0.3, cover=True)
 for x in (P_WEST_TIE, P_EAST_TIE):
     box(METAL[1], x, P_SOUTH_TIE + 0.03, x + 1.0, P_TOP_TIE + 0.97)
 box(NWELL, P_WEST_TIE - 0.24, P_SOUTH_TIE - 0.24, P_EAST_TIE + 1.24, P_TOP_TIE + 1.24)
@@ -495,7 +436,7 @@ for name, w, l, left, right, gate in (
 lp.build()
 box(PSD, COLUMN_X0 - 0.7, lp.y - 0.55, x - 1.1, lp.top + 0.3)
 box(NWELL, COLUMN_X0 - 1.44, lp.y - 0.6, P_EAST_TIE + 1.24, P_SOUTH_TIE)
-substrate_tie(EAST_TIE + 0.8, LN_TIE, N_EAST_TIE + 0.5, LN_TIE + 0.5)
+substrate_tie(EAST_TIE + 0.8, LN_TIE, N_EAST_TIE + 0.5, LN_TIE + 0.5, cover=True)
 box(METAL[1], EAST_TIE, LN_TIE, EAST_TIE + 0.9, LN_TIE + 0.5)
 box(PSD, EAST_TIE + 0.5, LN_TIE - 0.03, EAST_TIE + 0.83, LN_TIE + 0.53)
 
@@ -547,4 +488,4 @@ for net, x in TRUNK.items():
 port("vss", 1, 0.0, 20.0, 0.5, 21.0)
 port("vdda", 1, P_WEST_TIE, P_TOP_TIE + 0.1, P_WEST_TIE + 1.0, P_TOP_TIE + 0.9)
 
-layout.write(output)
+write(output)

@@ -1,117 +1,22 @@
-import pya
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (METAL, NWELL, POLY, TOPMETAL, begin, box, device, poly_contact, port, stack,  # noqa: E402
+                  substrate_ring, substrate_tie, via, well_ring, well_tie, wire, write)
 
 try:
     output
 except NameError:
     output = "build/gds/logsense_pr.gds"
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("logsense_pr")
-
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-NWELL = layout.layer(31, 0)
-METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0),
-         4: layout.layer(50, 0), 5: layout.layer(67, 0)}
-PIN = {1: layout.layer(8, 2), 2: layout.layer(10, 2), 3: layout.layer(30, 2)}
-TEXT = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
-TOPMETAL = layout.layer(126, 0)
-VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0), 3: layout.layer(49, 0), 4: layout.layer(66, 0)}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(level, x1, y1, x2, y2, width=0.3):
-    # straight run between two centre points
-    half = width / 2
-    if y1 == y2:
-        box(METAL[level], min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-    else:
-        box(METAL[level], x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-
-
-def via(level, x, y):
-    # one cut, 0.4 um landings above and below
-    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(METAL[level + 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def stack(low, high, x, y):
-    for level in range(low, high):
-        via(level, x, y)
-
-
-def poly_contact(x, y):
-    # poly landing, contact and Metal1 pad
-    box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(METAL[1], x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def device(name, params, x, y, rotation=0):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
-    return cell
-
-
-def port(name, level, x1, y1, x2, y2):
-    box(METAL[level], x1, y1, x2, y2)
-    box(PIN[level], x1, y1, x2, y2)
-    top.shapes(TEXT[level]).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def substrate_tie(x1, y1, x2, y2):
-    # ptap1 strip, turned to its long side
-    width, length = x2 - x1, y2 - y1
-    if width <= length:
-        device("ptap1", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x1, y1)
-    else:
-        device("ptap1", {"w": f"{length:.3f}u", "l": f"{width:.3f}u"}, x2, y1, 90)
-
-
-def well_tie(x1, y1, x2, y2):
-    # ntap1 strip, 1 um across for NBL.a
-    width, length = x2 - x1, y2 - y1
-    if width <= length:
-        device("ntap1", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x1, y1)
-    else:
-        device("ntap1", {"w": f"{length:.3f}u", "l": f"{width:.3f}u"}, x2, y1, 90)
-
-
-def substrate_ring(left, bottom, right, upper):
-    # The strips stop short of each other at the corners, where butted pSD would break pSD.b,
-    # and Metal1 joins them so that no tie reaches vss through the substrate alone.
-    substrate_tie(left, bottom, left + 0.5, upper)
-    substrate_tie(right - 0.5, bottom, right, upper)
-    substrate_tie(left + 0.95, bottom, right - 0.95, bottom + 0.5)
-    substrate_tie(left + 0.95, upper - 0.5, right - 0.95, upper)
-    for x in (left + 0.25, right - 0.25):
-        box(METAL[1], x - 0.08, bottom + 0.17, x + 0.08, upper - 0.17)
-    for y in (bottom + 0.25, upper - 0.25):
-        box(METAL[1], left + 0.17, y - 0.08, right - 0.17, y + 0.08)
-
-
-def well_ring(left, bottom, right, upper):
-    # ntap1 strips 1 um wide, joined the same way
-    well_tie(left, bottom, left + 1.0, upper)
-    well_tie(right - 1.0, bottom, right, upper)
-    well_tie(left + 1.4, bottom, right - 1.4, bottom + 1.0)
-    well_tie(left + 1.4, upper - 1.0, right - 1.4, upper)
-    for x in (left + 0.5, right - 0.5):
-        box(METAL[1], x - 0.3, bottom + 0.2, x + 0.3, upper - 0.2)
-    for y in (bottom + 0.5, upper - 0.5):
-        box(METAL[1], left + 0.2, y - 0.3, right - 0.2, y + 0.3)
+layout, top = begin("logsense_pr")
 
 
 # feedback capacitor CF, top plate on feedback
 device("cmim", {"w": "13u", "l": "13u"}, 0.6, 1.0)
 box(METAL[5], 14.2, 2.9, 15.6, 3.7)
-stack(2, 5, 15.2, 3.3)
+stack(2, 5, 15.2, 3.3, pad=0.4)
 
 # Mfb (A) and Mref (B), A B B A in two-finger units, dummy at each end
 # Each unit has its source on the middle diffusion and its drains, vdda, on the shared outer ones.
@@ -130,12 +35,12 @@ for x in (0.43, 1.27, 2.95, 4.63, 5.47):
 # feedback to the A gates
 wire(1, x1 + 1.27, y1 + 3.3, x1 + 1.27, y1 + 4.0, 0.32)
 wire(1, x1 + 4.63, y1 + 3.3, x1 + 4.63, y1 + 4.0, 0.32)
-wire(1, x1 + 1.27, y1 + 4.0, x1 + 4.63, y1 + 4.0)
-via(1, x1 + 1.27, y1 + 4.0)
+wire(1, x1 + 1.27, y1 + 4.0, x1 + 4.63, y1 + 4.0, 0.3)
+via(1, x1 + 1.27, y1 + 4.0, pad=0.4)
 
 # vmid to the B gates
-via(1, x1 + 2.95, y1 + 3.3)
-wire(2, x1 + 2.95, y1 + 3.3, x1 + 2.95, y1 + 5.3)
+via(1, x1 + 2.95, y1 + 3.3, pad=0.4)
+wire(2, x1 + 2.95, y1 + 3.3, x1 + 2.95, y1 + 5.3, 0.3)
 
 # vdda drains
 for strip in (0, 1, 3, 5, 7, 9, 10):
@@ -145,10 +50,10 @@ box(METAL[1], x1 + 0.07, y1 - 1.3, x1 + 5.83, y1 - 0.9)
 
 # pd and vref sources
 for strip in (2, 8):
-    via(1, x1 + 0.15 + 0.56 * strip, y1 + 0.7)
+    via(1, x1 + 0.15 + 0.56 * strip, y1 + 0.7, pad=0.4)
 wire(2, 15.2, y1 + 0.7, x1 + 4.63, y1 + 0.7, 0.4)
 for strip in (4, 6):
-    via(1, x1 + 0.15 + 0.56 * strip, y1 + 2.2)
+    via(1, x1 + 0.15 + 0.56 * strip, y1 + 2.2, pad=0.4)
 wire(2, x1 + 2.39, y1 + 2.2, x1 + 8.4, y1 + 2.2, 0.4)
 
 # A dummy's gate goes to the net of its diffusions, so that LVS drops it as a shorted device.
@@ -160,13 +65,13 @@ box(METAL[1], x1 + 5.31, y1 + 3.14, x1 + 5.83, y1 + 3.46)
 substrate_ring(x1 - 1.6, y1 - 2.2, x1 + 7.5, y1 + 4.9)
 
 # feedback to the CF top plate
-wire(2, 15.3, y1 + 4.0, x1 + 1.27, y1 + 4.0)
+wire(2, 15.3, y1 + 4.0, x1 + 1.27, y1 + 4.0, 0.3)
 device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, 15.3, y1 + 4.0)
 box(TOPMETAL, 13.0, y1 + 3.18, 16.12, y1 + 4.82)
 port("feedback", 2, 17.0, y1 + 3.85, 17.6, y1 + 4.15)
 
 # vmid port
-wire(2, 17.0, y1 + 5.3, x1 + 2.95, y1 + 5.3)
+wire(2, 17.0, y1 + 5.3, x1 + 2.95, y1 + 5.3, 0.3)
 port("vmid", 2, 17.0, y1 + 5.15, 17.6, y1 + 5.45)
 
 # input pair, Xinverting (A) and Xnoninverting (B), A B B A with a dummy at each end
@@ -180,41 +85,41 @@ for finger in (0, 1, 4, 5):
     poly_contact(x2 + 0.59 + 0.88 * finger, y2 + 4.45)
 wire(1, x2 + 1.47, y2 + 4.45, x2 + 1.47, y2 + 5.0, 0.32)
 wire(1, x2 + 4.11, y2 + 4.45, x2 + 4.11, y2 + 5.0, 0.32)
-wire(1, x2 + 1.47, y2 + 5.0, x2 + 4.11, y2 + 5.0)
-via(1, x2 + 2.79, y2 + 5.0)
-wire(2, 16.6, y2 + 5.0, x2 + 2.79, y2 + 5.0)
+wire(1, x2 + 1.47, y2 + 5.0, x2 + 4.11, y2 + 5.0, 0.3)
+via(1, x2 + 2.79, y2 + 5.0, pad=0.4)
+wire(2, 16.6, y2 + 5.0, x2 + 2.79, y2 + 5.0, 0.3)
 box(METAL[1], x2 + 0.07, y2 + 4.0, x2 + 0.23, y2 + 4.61)
 box(METAL[1], x2 + 0.07, y2 + 4.29, x2 + 0.75, y2 + 4.61)
 box(METAL[1], x2 + 5.35, y2 + 4.0, x2 + 5.51, y2 + 4.61)
 box(METAL[1], x2 + 4.83, y2 + 4.29, x2 + 5.51, y2 + 4.61)
 
 # pd from the Mfb sources to CF and the pair
-via(2, 16.6, y1 + 0.7)
-via(2, 16.6, y2 + 5.0)
-wire(3, 16.6, y1 + 0.7, 16.6, y2 + 5.0)
+via(2, 16.6, y1 + 0.7, pad=0.4)
+via(2, 16.6, y2 + 5.0, pad=0.4)
+wire(3, 16.6, y1 + 0.7, 16.6, y2 + 5.0, 0.3)
 port("pd", 3, 16.45, 9.0, 16.75, 10.0)
 
 # vref gates below, from the Mref sources
 box(POLY, x2 + 2.10, y2 - 0.62, x2 + 3.48, y2 - 0.18)
 poly_contact(x2 + 2.79, y2 - 0.42)
-via(1, x2 + 2.79, y2 - 0.42)
-wire(2, x2 + 2.79, y2 - 0.42, x2 + 2.79, y1 + 6.0)
-wire(2, x2 + 2.79, y1 + 6.0, x1 + 8.4, y1 + 6.0)
-via(2, x1 + 8.4, y1 + 2.2)
-via(2, x1 + 8.4, y1 + 6.0)
-wire(3, x1 + 8.4, y1 + 2.2, x1 + 8.4, y1 + 6.0)
+via(1, x2 + 2.79, y2 - 0.42, pad=0.4)
+wire(2, x2 + 2.79, y2 - 0.42, x2 + 2.79, y1 + 6.0, 0.3)
+wire(2, x2 + 2.79, y1 + 6.0, x1 + 8.4, y1 + 6.0, 0.3)
+via(2, x1 + 8.4, y1 + 2.2, pad=0.4)
+via(2, x1 + 8.4, y1 + 6.0, pad=0.4)
+wire(3, x1 + 8.4, y1 + 2.2, x1 + 8.4, y1 + 6.0, 0.3)
 port("vref", 3, x1 + 8.25, y1 + 3.6, x1 + 8.55, y1 + 4.6)
 
 # first, stage1 and tail
 for strip in (0, 1, 5, 6):
-    via(1, x2 + 0.15 + 0.88 * strip, y2 + 0.6)
+    via(1, x2 + 0.15 + 0.88 * strip, y2 + 0.6, pad=0.4)
 wire(2, x2 + 0.15, y2 + 0.6, x2 + 10.0, y2 + 0.6, 0.4)
-via(1, x2 + 2.79, y2 + 2.0)
+via(1, x2 + 2.79, y2 + 2.0, pad=0.4)
 wire(2, x2 + 2.79, y2 + 2.0, x2 + 10.0, y2 + 2.0, 0.4)
 for strip in (2, 4):
-    via(1, x2 + 0.15 + 0.88 * strip, y2 + 3.4)
+    via(1, x2 + 0.15 + 0.88 * strip, y2 + 3.4, pad=0.4)
 wire(2, x2 + 1.91, y2 + 3.4, x2 + 10.0, y2 + 3.4, 0.4)
-via(1, x2 + 7.3, y2 + 3.4)
+via(1, x2 + 7.3, y2 + 3.4, pad=0.4)
 
 # tail well
 # Its ties keep 3.2 um of substrate to the vdda well's (NBL.c), since ntap1 draws nBuLay.
@@ -236,15 +141,15 @@ poly_contact(ex + 0.71, ey - 0.75)
 box(POLY, ex + 1.84, ey - 1.82, ex + 1.97, ey - 0.75)
 poly_contact(ex + 1.905, ey - 0.9)
 wire(1, ex + 0.71, ey - 0.8, ex + 3.1, ey - 0.8, 0.3)
-via(1, ex + 3.1, ey - 0.8)
-wire(2, ex + 3.1, ey - 0.8, ex + 3.1, 0.3)
+via(1, ex + 3.1, ey - 0.8, pad=0.4)
+wire(2, ex + 3.1, ey - 0.8, ex + 3.1, 0.3, 0.3)
 port("en", 2, ex + 2.95, 0.3, ex + 3.25, 1.0)
 wire(1, ex + 0.15, ey - 1.5, ex + 0.15, ey + 0.25, 0.16)
 box(POLY, hx + 0.34, hy - 0.6, hx + 1.34, hy - 0.1)
 poly_contact(hx + 0.84, hy - 0.45)
 wire(1, hx + 0.84, hy - 0.45, ex + 0.15, hy - 0.45, 0.3)
-via(1, hx + 0.15, hy + 0.15)
-via(2, x1 + 8.4, ey + 0.25)
+via(1, hx + 0.15, hy + 0.15, pad=0.4)
+via(2, x1 + 8.4, ey + 0.25, pad=0.4)
 box(METAL[2], x1 + 8.2, y1 + 2.0, hx + 0.35, ey + 0.45)
 substrate_tie(ex - 1.5, ey + 1.2, ex + 1.0, ey + 1.7)
 wire(1, hx + 1.53, hy + 0.15, hx + 1.53, ey + 1.45, 0.16)
@@ -253,9 +158,9 @@ well_tie(ex - 0.6, ey - 4.3, ex + 2.6, ey - 3.3)
 wire(1, ex + 0.66, ey - 3.5, ex + 0.66, ey - 2.0, 0.16)
 wire(1, ex + 2.16, ey - 3.5, ex + 2.16, ey - 2.25, 0.16)
 box(NWELL, ex - 0.9, ey - 4.6, ex + 2.9, ey - 1.2)
-via(1, ex + 1.65, ey - 2.25)
+via(1, ex + 1.65, ey - 2.25, pad=0.4)
 wire(2, 28.0, ey - 2.25, ex + 1.65, ey - 2.25, 0.4)
-via(2, 28.0, ey - 2.25)
+via(2, 28.0, ey - 2.25, pad=0.4)
 
 # NMOS mirror, Xmirror_diode (A) and Xmirror_out (B), A B B A in 1 um fingers
 x4, y4 = 30.0, 13.1
@@ -264,7 +169,7 @@ for finger in range(6):
 box(POLY, x4 + 1.72, y4 + 1.1, x4 + 6.86, y4 + 1.56)
 poly_contact(x4 + 4.29, y4 + 1.4)
 wire(1, x4 + 4.29, y4 + 1.4, x4 + 4.29, y4 + 2.1, 0.32)
-wire(1, x4 + 0.15, y4 + 2.1, x4 + 8.43, y4 + 2.1)
+wire(1, x4 + 0.15, y4 + 2.1, x4 + 8.43, y4 + 2.1, 0.3)
 for strip in (0, 1, 5, 6):
     x = x4 + 0.15 + 1.38 * strip
     box(METAL[1], x - 0.08, y4 + 1.0, x + 0.08, y4 + 2.1)
@@ -279,9 +184,9 @@ box(METAL[1], x4 + 0.07, y4 - 1.1, x4 + 0.23, y4)
 box(METAL[1], x4 - 0.05, y2 + 0.4, x4 + 1.0, y4 - 0.29)
 box(METAL[1], x4 + 8.35, y4 - 0.61, x4 + 8.51, y4)
 box(METAL[1], x4 + 7.58, y4 - 0.61, x4 + 8.51, y4 - 0.29)
-via(1, x4 + 0.15, y2 + 0.6)
+via(1, x4 + 0.15, y2 + 0.6, pad=0.4)
 wire(2, x2 + 10.0, y2 + 0.6, x4 + 0.15, y2 + 0.6, 0.4)
-via(1, x4 + 4.29, y4 + 0.5)
+via(1, x4 + 4.29, y4 + 0.5, pad=0.4)
 wire(2, x2 + 10.0, y2 + 2.0, x4 + 4.29, y2 + 2.0, 0.4)
 
 # output driver in 1 um fingers, gates from below
@@ -289,14 +194,14 @@ xd = 39.6
 device("nmos", {"w": "4u", "l": "1u", "ng": "4"}, xd, y4)
 box(POLY, xd + 0.34, y4 - 0.65, xd + 5.08, y4 - 0.18)
 poly_contact(xd + 1.53, y4 - 0.42)
-via(1, xd + 1.53, y4 - 0.42)
+via(1, xd + 1.53, y4 - 0.42, pad=0.4)
 wire(2, x4 + 4.29, y4 + 0.5, x4 + 4.29, y4 - 0.42, 0.4)
 wire(2, x4 + 4.29, y4 - 0.42, 49.2, y4 - 0.42, 0.4)
 for strip in (0, 2, 4):
     x = xd + 0.15 + 1.38 * strip
     box(METAL[1], x - 0.08, y4 - 1.75, x + 0.08, y4)
 for strip in (1, 3):
-    via(1, xd + 0.15 + 1.38 * strip, y4 + 0.5)
+    via(1, xd + 0.15 + 1.38 * strip, y4 + 0.5, pad=0.4)
 wire(2, xd + 1.53, y4 + 0.5, 47.5, y4 + 0.5, 0.4)
 
 substrate_ring(x4 - 1.5, y4 - 2.0, 46.9, y4 + 2.9)
@@ -317,24 +222,24 @@ for strip in (0, 2, 4, 6, 8, 10):
     x = x5 + 0.15 + 2.38 * strip
     box(METAL[1], x - 0.08, y5 - 1.5, x + 0.08, y5)
 for strip in (3, 7):
-    via(1, x5 + 0.15 + 2.38 * strip, y5 + 1.0)
+    via(1, x5 + 0.15 + 2.38 * strip, y5 + 1.0, pad=0.4)
 wire(2, x5 + 7.29, y5 + 1.0, 47.5, y5 + 1.0, 0.4)
-via(1, x5 + 12.05, y5 + 3.0)
+via(1, x5 + 12.05, y5 + 3.0, pad=0.4)
 wire(2, 26.5, y5 + 3.0, x5 + 12.05, y5 + 3.0, 0.4)
-via(2, 26.5, y5 + 3.0)
-via(2, 26.5, y2 + 3.4)
-wire(3, 26.5, y2 + 3.4, 26.5, y5 + 3.0)
+via(2, 26.5, y5 + 3.0, pad=0.4)
+via(2, 26.5, y2 + 3.4, pad=0.4)
+wire(3, 26.5, y2 + 3.4, 26.5, y5 + 3.0, 0.3)
 
 # ib_pr down to the bias switch
-via(1, x5 + 10.86, y5 + 4.35)
-wire(2, x5 + 10.86, y5 + 4.35, 28.0, y5 + 4.35)
-via(2, 28.0, y5 + 4.35)
-wire(3, 28.0, ey - 2.25, 28.0, y5 + 4.35)
+via(1, x5 + 10.86, y5 + 4.35, pad=0.4)
+wire(2, x5 + 10.86, y5 + 4.35, 28.0, y5 + 4.35, 0.3)
+via(2, 28.0, y5 + 4.35, pad=0.4)
+wire(3, 28.0, ey - 2.25, 28.0, y5 + 4.35, 0.3)
 # Xbias drains, one at each end of the row
 for strip in (1, 9):
-    via(1, x5 + 0.15 + 2.38 * strip, y5 + 2.0)
+    via(1, x5 + 0.15 + 2.38 * strip, y5 + 2.0, pad=0.4)
 wire(2, x5 + 2.53, y5 + 2.0, x5 + 21.57, y5 + 2.0, 0.4)
-via(2, 28.0, y5 + 2.0)
+via(2, 28.0, y5 + 2.0, pad=0.4)
 port("ib_pr", 3, 27.85, 19.0, 28.15, 20.0)
 
 # vdda well, PMOS mirror and ready inverter
@@ -358,18 +263,18 @@ wire(1, rx + 1.705, ry + 1.6, rx + 1.705, ry + 1.9, 0.32)
 wire(1, rx + 0.15, ry, rx + 0.15, y4 + 2.65, 0.16)
 wire(1, rx + 1.96, ry, rx + 1.96, y4 + 2.65, 0.16)
 wire(1, rx + 0.15, ry + 3.5, rx + 0.15, y5 - 1.5, 0.16)
-via(1, rx + 1.45, ry + 0.5)
+via(1, rx + 1.45, ry + 0.5, pad=0.4)
 wire(2, rx + 1.45, ry + 0.5, 47.5, ry + 0.5, 0.4)
-via(1, rx + 0.1, ry + 1.25)
-wire(2, rx + 0.1, ry + 1.25, rx - 0.6, ry + 1.25)
-via(2, rx - 0.6, ry + 1.25)
-wire(3, rx - 0.6, ry + 1.25, rx - 0.6, y5 + 7.0)
+via(1, rx + 0.1, ry + 1.25, pad=0.4)
+wire(2, rx + 0.1, ry + 1.25, rx - 0.6, ry + 1.25, 0.3)
+via(2, rx - 0.6, ry + 1.25, pad=0.4)
+wire(3, rx - 0.6, ry + 1.25, rx - 0.6, y5 + 7.0, 0.3)
 port("ready", 3, rx - 0.75, y5 + 6.5, rx - 0.45, y5 + 7.0)
 
 # vlog riser
 for y in (y4 + 0.5, ry + 0.5, y5 + 1.0):
-    via(2, 47.5, y)
-wire(3, 47.5, y4 + 0.5, 47.5, y5 + 1.0)
+    via(2, 47.5, y, pad=0.4)
+wire(3, 47.5, y4 + 0.5, 47.5, y5 + 1.0, 0.3)
 port("vlog", 3, 47.35, 21.0, 47.65, 22.0)
 
 # nulling resistors, 20 um segments
@@ -385,17 +290,17 @@ for left in (1, 3, 5, 7, 9, 11):
 
 # zero to the Miller bottom plate
 for segment in (2, 12):
-    stack(1, 3, xr + 0.8 * segment + 0.25, upper)
-wire(3, xr + 1.85, upper, 63.4, upper)
-stack(3, 5, 63.4, upper)
+    stack(1, 3, xr + 0.8 * segment + 0.25, upper, pad=0.4)
+wire(3, xr + 1.85, upper, 63.4, upper, 0.3)
+stack(3, 5, 63.4, upper, pad=0.4)
 box(METAL[5], 63.2, upper - 0.4, 64.2, upper + 0.4)
 
 # stage1 to Xnulling_10
 wire(1, xr + 2.65, upper, xr + 2.65, upper + 0.72, 0.26)
-wire(1, 49.2, upper + 0.72, xr + 2.65, upper + 0.72)
-stack(1, 3, 49.2, upper + 0.72)
-via(2, 49.2, y4 - 0.42)
-wire(3, 49.2, y4 - 0.42, 49.2, upper + 0.72)
+wire(1, 49.2, upper + 0.72, xr + 2.65, upper + 0.72, 0.3)
+stack(1, 3, 49.2, upper + 0.72, pad=0.4)
+via(2, 49.2, y4 - 0.42, pad=0.4)
+wire(3, 49.2, y4 - 0.42, 49.2, upper + 0.72, 0.3)
 
 # Miller capacitor, top plate on vlog
 device("cmim", {"w": "25u", "l": "25u"}, 64.8, 0.6)
@@ -411,29 +316,29 @@ wire(1, 48.46, bottom, xr + 0.25, bottom, 0.26)
 box(POLY, 48.14, 3.68, 48.27, 4.15)
 box(POLY, 48.14, 3.85, 48.85, 4.15)
 poly_contact(48.7, 4.0)
-via(1, 48.7, 4.0)
-wire(2, 47.3, 4.0, 48.7, 4.0)
-wire(2, 47.3, 4.0, 47.3, 0.3)
+via(1, 48.7, 4.0, pad=0.4)
+wire(2, 47.3, 4.0, 48.7, 4.0, 0.3)
+wire(2, 47.3, 4.0, 47.3, 0.3, 0.3)
 port("mode", 2, 47.15, 0.3, 47.45, 1.0)
 wire(1, 47.95, 3.5, 47.95, 5.0, 0.16)
-wire(1, 47.95, 5.0, 49.2, 5.0)
-stack(1, 3, 49.2, 5.0)
-wire(3, 49.2, 5.0, 49.2, y4 - 0.42)
+wire(1, 47.95, 5.0, 49.2, 5.0, 0.3)
+stack(1, 3, 49.2, 5.0, pad=0.4)
+wire(3, 49.2, 5.0, 49.2, y4 - 0.42, 0.3)
 
 # vss between the rings
 wire(1, x1 + 7.25, 7.1, ex - 1.3, 7.1, 0.6)
-wire(1, 29.2, 6.95, 29.2, y4 - 1.75)
-wire(1, x4 - 1.25, y4 - 1.75, 29.6, y4 - 1.75)
+wire(1, 29.2, 6.95, 29.2, y4 - 1.75, 0.3)
+wire(1, x4 - 1.25, y4 - 1.75, 29.6, y4 - 1.75, 0.3)
 port("vss", 1, x1 + 1.0, y1 - 2.1, x1 + 2.0, y1 - 1.8)
 
 # vdda from the Mfb drains to the enable and mirror wells
-via(1, x1 + 5.5, y1 - 1.1)
+via(1, x1 + 5.5, y1 - 1.1, pad=0.4)
 wire(2, x1 + 5.5, y1 - 1.1, ex + 2.3, y1 - 1.1, 0.4)
-via(1, ex + 2.3, y1 - 1.1)
-via(2, ex + 2.3, y1 - 1.1)
-wire(3, ex + 2.3, y1 - 1.1, 32.5, y1 - 1.1)
-wire(3, 32.5, y1 - 1.1, 32.5, y5 - 1.5)
-stack(1, 3, 32.5, y5 - 1.5)
+via(1, ex + 2.3, y1 - 1.1, pad=0.4)
+via(2, ex + 2.3, y1 - 1.1, pad=0.4)
+wire(3, ex + 2.3, y1 - 1.1, 32.5, y1 - 1.1, 0.3)
+wire(3, 32.5, y1 - 1.1, 32.5, y5 - 1.5, 0.3)
+stack(1, 3, 32.5, y5 - 1.5, pad=0.4)
 port("vdda", 3, 32.35, 8.0, 32.65, 9.0)
 
-layout.write(output)
+write(output)
