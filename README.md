@@ -90,8 +90,10 @@ the extracted cells. With 100 samples the offset sigma is 6.82 mV at typ and 6.9
 ![logsense_bias layout](doc/logsense_bias_layout.png)
 
 Each cell is drawn by one klayout.db script in layout/, which places the kit's PCells and draws
-its wires at explicit coordinates. `make layout` writes build/gds/CELL.gds, and `make pictures`
-remakes the two pictures in doc/ from it with layout/picture.py.
+its wires at explicit coordinates. The scripts share the layer table and the drawing primitives
+(boxes, wires, vias, ports, ties and tie rings) in layout/draw.py. `make layout` writes
+build/gds/CELL.gds, and `make pictures` remakes the two pictures in doc/ from it with
+layout/picture.py.
 
 ## Ports
 
