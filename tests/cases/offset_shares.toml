@@ -28,6 +28,9 @@ reason = "an analog follower with no logic function, judged here by its offset s
 [spice]
 options = "method=gear reltol=1e-4"
 
+# A small group's share is a fraction of a millivolt, which signoff would otherwise take for a
+# figure printed without its unit's prefix.
 [[bench]]
 name = "offset"
 deck = "benches/offset.sp"
+as_printed = ["vout_mv"]
