@@ -28,7 +28,7 @@ Xmirror_dummy_1 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.3
 Xmirror_dummy_2 ib_pr vdda vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, pd on the inverting side, in its own well tied to the tail
-* 8 um2 each, about 1.2 mV at vlog. A 20 um2 pair coupled 70 mV into the 10 nA vref node while pd
+* 8 um2 each, about 1.3 mV at vlog. A 20 um2 pair coupled 70 mV into the 10 nA vref node while pd
 * charged at wake-up, so the pair grows no further than the offset needs.
 * W/L 32 keeps it in weak inversion for the lowest source-gate drop. Four 4 um fingers each, in common centroid.
 Xinverting first pd tail tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=4.56p ps=17.52u pd=26.28u
@@ -36,16 +36,17 @@ Xnoninverting stage1 vref tail tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=3
 
 * mirror load
 * Long and narrow, so that the fast mode's 0.5 uA a side puts it in strong inversion, where its gm and
-* with it the load's share of the offset fall to about 1.3 mV at vlog. Its gates add little to the
-* mirror node, whose pole stays above ten times the loop crossover in both modes.
+* with it the load's share of the offset fall to about 1.1 mV at vlog. The lower gm also lowers the
+* mirror pole, to about 9 MHz fast and 2 MHz low power at typ as drawn, which costs the loop 1 to 8
+* degrees of phase margin.
 * Two 0.3 um fingers each, interdigitated
 Xmirror_diode first first vss vss sg13_lv_nmos w=0.6u l=6u ng=2 as=0.114p ad=0.228p ps=1.36u pd=2.72u
 Xmirror_out stage1 first vss vss sg13_lv_nmos w=0.6u l=6u ng=2 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 
 * output stage
-* Sized for its own gm and second pole, not to match the mirror. stage1 rests about 95 mV below the
-* mirror's gate at typ in fast mode, which the first stage's gain and the load's length make negligible
-* at the input.
+* Sized for its own gm and second pole, not to match the mirror. stage1 rests about 110 mV below the
+* mirror's gate at typ in fast mode, which the load's length and the first stage's gain make
+* negligible at the input.
 Xdriver vlog stage1 vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * current load, also the pull-up that charges pd at wake-up
 Xload vlog ib_pr vdda vdda sg13_lv_pmos w=16u l=2u ng=4 as=3.04p ad=3.04p ps=17.52u pd=17.52u
