@@ -35,17 +35,17 @@ Bphoto pd 0 I = pow(10, v(decade))
 * the unexplained current shows it. The MIM capacitor on pd has no DC path and no copy.
 Efeedback_gate feedback_gate 0 xafe.vlog 0 1
 Efeedback_source feedback_source 0 pd 0 1
-Xfeedback_copy vdda feedback_gate feedback_source 0 sg13_lv_nmos w=11.6u l=0.18u ng=4 as=2.204p ad=3.074p ps=13.12u pd=19.52u pre_layout=0
+Xfeedback_copy vdda feedback_gate feedback_source 0 sg13_lv_nmos w=46.4u l=0.18u ng=16 as=8.816p ad=12.296p ps=52.48u pd=78.08u pre_layout=0
 * the inverting input device of the pair
 Epair_gate pair_gate 0 pd 0 1
 Epair_drain pair_drain 0 xafe.xblocks.xphotoreceptor.first 0 1
 Epair_tail pair_tail 0 xafe.xblocks.xphotoreceptor.tail 0 1
-Xpair_copy pair_drain pair_gate pair_tail pair_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=3.04p ps=8.76u pd=17.52u pre_layout=0
+Xpair_copy pair_drain pair_gate pair_tail pair_tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=4.56p ps=17.52u pd=26.28u pre_layout=0
 * the same device with its drain held at pd, as a cascode would hold it
 Eraised_gate raised_gate 0 pd 0 1
 Eraised_drain raised_drain 0 pd 0 1
 Eraised_tail raised_tail 0 xafe.xblocks.xphotoreceptor.tail 0 1
-Xraised_copy raised_drain raised_gate raised_tail raised_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=3.04p ps=8.76u pd=17.52u pre_layout=0
+Xraised_copy raised_drain raised_gate raised_tail raised_tail sg13_lv_pmos w=16u l=0.5u ng=4 as=3.04p ad=4.56p ps=17.52u pd=26.28u pre_layout=0
 
 .control
 set wr_singlescale
