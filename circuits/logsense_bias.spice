@@ -8,10 +8,19 @@ Xenable_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 Xmode_n mode_b mode vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xmode_p mode_b mode vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* beta-multiplier core, 18 units in one common-centroid array
-* m1 is two units, near weak inversion at 100 nA. m2 is 16 units for K = 8, in deep weak inversion.
-Xm1_1 gate_n gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm1_2 gate_n gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* beta-multiplier core, 24 units in one common-centroid array
+* m2 is 16 units for K = 8, in deep weak inversion. m1 is four strings of two units in series, the
+* same W/L 2 and current density as two single units with four times their area. Its threshold
+* mismatch reaches iref twice, through the core current (divided by ln K) and through the copy, and
+* at 8 um2 it gave 1.84 mV at vout; at 32 um2 it gives 0.87 mV.
+Xm1_1_drain gate_n gate_n m1_1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_1_source m1_1 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_2_drain gate_n gate_n m1_2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_2_source m1_2 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_3_drain gate_n gate_n m1_3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_3_source m1_3 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_4_drain gate_n gate_n m1_4 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm1_4_source m1_4 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_01 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_02 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_03 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,11 +42,26 @@ Xm2_16 core_drain gate_n core_source vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68
 Xrcore1 core_source core_res_1 vss rhigh w=0.5u l=73.33u b=0
 Xrcore2 core_res_1 core_res_2 vss rhigh w=0.5u l=73.33u b=0
 Xrcore3 core_res_2 vss vss rhigh w=0.5u l=73.33u b=0
-* small units keep gate_p fast at start-up, m4 1:1 with m3
-Xm3_1 gate_p gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm3_2 gate_p gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm4_1 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xm4_2 gate_n gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* m3 and m4, four strings of two units each
+* Their ratio error enters iref with the same weight as m1's, 1.72 mV at vout with two units a side.
+* Strings of the copies' unit keep the ratio to ib_buf, ib_tc and the comparator's copy, and add
+* less gate capacitance than one large device of the same area.
+Xm3_1_drain gate_p gate_p m3_1 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_1_source m3_1 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_2_drain gate_p gate_p m3_2 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_2_source m3_2 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_3_drain gate_p gate_p m3_3 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_3_source m3_3 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_4_drain gate_p gate_p m3_4 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm3_4_source m3_4 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_1_drain gate_n gate_p m4_1 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_1_source m4_1 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_2_drain gate_n gate_p m4_2 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_2_source m4_2 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_3_drain gate_n gate_p m4_3 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_3_source m4_3 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_4_drain gate_n gate_p m4_4 vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm4_4_source m4_4 gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcore_enable gate_p en core_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short device, cuts m2 leakage while disabled
 
 * rails while disabled
@@ -56,8 +80,8 @@ Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.
 * at small currents to 1 once settled, so a fixed ratio between the two devices trips at a fixed point
 * of the core's own characteristic. Sense is sized to put that point near half of the final current.
 Xcopy compare gate_p vdda vdda sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of m3
-Xsense compare gate_n vss vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; trips at 0.55 to 0.7 of the final current
-Xhold compare gate_n hold_source vss sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u ; doubles sense once ready, for hysteresis
+Xsense compare gate_n vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; trips at 0.5 to 0.7 of the final current
+Xhold compare gate_n hold_source vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; doubles sense once ready, for hysteresis
 Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum switch under Xhold
 Xcompare_on compare en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds not ready while disabled
 Xdetect detect compare vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold tracks gate_n
@@ -70,20 +94,22 @@ Xready_p ready ready_b vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 
 * ib_pr sink
 * The legs are narrower than m1 because their drains sit near 0.8 V, where drain-induced barrier
-* lowering gives these long devices about 1.6 times the current of m1 at 0.17 V.
+* lowering gives these long devices about 1.6 times the current of m1 at 0.17 V. The lower unit of
+* each m1 string works at a few millivolts of drain voltage, so a string needs slightly more gate
+* voltage than a single unit, and the legs went from 2.4 um to 2.3 um to hold ib_pr.
 Xpr_enable ib_pr en pr_common vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short device, cuts leg leakage while disabled
-Xpr_low pr_common gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 100 nA
+Xpr_low pr_common gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u ; 100 nA
 * ten fast legs, as the pin sits lower at 1 uA
-Xpr_fast01 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast02 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast03 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast04 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast05 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast06 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast07 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast08 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast09 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpr_fast10 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpr_fast01 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast02 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast03 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast04 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast05 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast06 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast07 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast08 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast09 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+Xpr_fast10 pr_fast_drain gate_n vss vss sg13_lv_nmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 Xpr_switch pr_common mode pr_fast_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short switch in the legs' drain
 
 * ib_buf source
@@ -105,13 +131,30 @@ Xbuf_switch ib_buf mode_b buf_fast_drain vdda sg13_lv_pmos w=1u l=0.13u as=0.34p
 Xtc ib_tc gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of m3, 50 nA
 
 * iref sink
-* Five m1 units in series carry a tenth of m1's current and shield the bottom units from the
-* pin voltage, so iref moves by only a few percent over the 0.4 to 0.8 V that vref spans.
-Xiref1 iref gate_n iref_stack_1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xiref2 iref_stack_1 gate_n iref_stack_2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xiref3 iref_stack_2 gate_n iref_stack_3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xiref4 iref_stack_3 gate_n iref_stack_4 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xiref5 iref_stack_4 gate_n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Two strings of ten units in series, W/L 0.2 against m1's 2, carry a tenth of m1's current and
+* shield the lower units from the pin voltage, so iref moves by only a few percent over the 0.4 to
+* 0.8 V that vref spans. 80 um2 give 0.5 mV at vout against 0.94 mV for the five units before. The
+* units are 1.95 um wide, not 2 um, to take back the higher gate voltage of the m1 strings.
+Xiref_1_01 iref gate_n iref_1_01 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_02 iref_1_01 gate_n iref_1_02 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_03 iref_1_02 gate_n iref_1_03 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_04 iref_1_03 gate_n iref_1_04 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_05 iref_1_04 gate_n iref_1_05 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_06 iref_1_05 gate_n iref_1_06 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_07 iref_1_06 gate_n iref_1_07 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_08 iref_1_07 gate_n iref_1_08 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_09 iref_1_08 gate_n iref_1_09 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_1_10 iref_1_09 gate_n vss vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_01 iref gate_n iref_2_01 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_02 iref_2_01 gate_n iref_2_02 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_03 iref_2_02 gate_n iref_2_03 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_04 iref_2_03 gate_n iref_2_04 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_05 iref_2_04 gate_n iref_2_05 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_06 iref_2_05 gate_n iref_2_06 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_07 iref_2_06 gate_n iref_2_07 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_08 iref_2_07 gate_n iref_2_08 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_09 iref_2_08 gate_n iref_2_09 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
+Xiref_2_10 iref_2_09 gate_n vss vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
 
 * vmid divider
 * 50 equal segments of 238 kohm, 29 below vmid and 21 above, draw 100 nA at 1.2 V. A segment is a

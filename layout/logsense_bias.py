@@ -167,8 +167,9 @@ BAR_X0, BAR_Y0 = 1.6, 2.0
 TOP_TIE = BAR_Y0 + L_UNIT + 1.3            # north tie strip, shared by both arrays
 EAST_TIE = BAR_X0 + 54 * BAR_PITCH + 1.3   # tie strip between the resistor array and the transistors
 COLUMN_X0 = EAST_TIE + 3.1
-COLUMN_X = [COLUMN_X0 + PITCH * c for c in range(11)]
-ARRAY_RIGHT = COLUMN_X[10] + 2.68
+COLUMNS = 14
+COLUMN_X = [COLUMN_X0 + PITCH * c for c in range(COLUMNS)]
+ARRAY_RIGHT = COLUMN_X[-1] + 2.68
 N_EAST_TIE = ARRAY_RIGHT + 0.75
 P_EAST_TIE = ARRAY_RIGHT + 0.85
 # compare and detect keep bias nets between them, so that the comparator's own gain does not
@@ -226,20 +227,23 @@ wire(2, vmid_x, head_y["north"], vmid_x, TOP_TIE + 0.5, 0.3)
 port("vmid", 2, vmid_x - 0.15, TOP_TIE, vmid_x + 0.15, TOP_TIE + 0.5)
 
 
-# NMOS array, from north to south: the iref stack with the comparator legs, a dummy row, the two
-# rows of the core, a dummy row, and the ib_pr legs. The core rows put m1 in the middle column of
-# both rows, so its two units and m2's sixteen share one centroid.
+# NMOS array, from north to south: a dummy row, the first iref string with the comparator's sense
+# and hold, the two core rows, the second iref string with detect, a dummy row, and the ib_pr legs.
+# The iref strings sit on either side of the core, centred on its columns, so the stack and the core
+# share one centroid. Each core row holds two m1 strings in its middle columns, mirrored about the
+# centre, with four m2 units on each side.
 
 N_TRACKS = {
-    "iref": ["vss", "iref", "compare", "hold_source", "detect"],
     "dummy_north": ["vss"],
+    "iref_1": ["vss", "iref", "compare", "hold_source"],
     "core_north": ["vss", "core_source", "core_drain"],
     "core_south": ["vss", "core_source", "core_drain"],
+    "iref_2": ["vss", "iref", "compare", "detect"],
     "dummy_south": ["vss"],
     "legs": ["vss", "pr_common", "pr_fast_drain"],
 }
-N_WIDTH = {"iref": 2.0, "dummy_north": 2.0, "core_north": 2.0, "core_south": 2.0, "dummy_south": 2.0,
-           "legs": 2.4}
+N_WIDTH = {"dummy_north": 2.0, "iref_1": 2.0, "core_north": 2.0, "core_south": 2.0, "iref_2": 2.0,
+           "dummy_south": 2.0, "legs": 2.3}
 
 
 def row_below(top_of_row_above, tracks_above):
@@ -249,47 +253,71 @@ def row_below(top_of_row_above, tracks_above):
 
 n_rows = {}
 active_top = TOP_TIE - 0.75
-order = ["iref", "dummy_north", "core_north", "core_south", "dummy_south", "legs"]
+order = list(N_TRACKS)
 for k, name in enumerate(order):
     if k:
         active_top = row_below(n_rows[order[k - 1]].y, N_TRACKS[order[k - 1]])
     n_rows[name] = Row(name, active_top - N_WIDTH[name], N_TRACKS[name])
 
 NMOS = "nmos"
-row = n_rows["iref"]
-row.add(NMOS, 2, 2, COLUMN_X[0], "vss", "vss", "dummy")
-for k in range(5):
-    left = "iref" if k == 0 else "chain"
-    right = "vss" if k == 4 else "chain"
-    row.add(NMOS, 2, 2, COLUMN_X[1 + k], left, right, "bar")
-row.add(NMOS, 2, 2, COLUMN_X[6], "vss", "vss", "dummy")
-row.add(NMOS, 1.7, 2, COLUMN_X[7], "vss", "compare", "bar")          # sense
-row.add(NMOS, 1.7, 2, COLUMN_X[8], "hold_source", "compare", "bar")  # hold
-row.add(NMOS, 2, 2, COLUMN_X[9], "vss", "detect", "compare")         # detect
-row.add(NMOS, 2, 2, COLUMN_X[10], "vss", "vss", "dummy")
-# inner nodes of the stack, each unit's source to the next unit's drain
-for k in range(1, 5):
-    x1, x2 = COLUMN_X[k] + 2.45, COLUMN_X[k + 1] + 0.23
-    box(METAL[1], x1, row.y + 0.8, x2, row.y + 1.2)
+LAST = COLUMNS - 1
+
+
+def chain(row, column, height):
+    # one unit's right diffusion to the next unit's left, the inner node of a series string
+    y = row.y + (height - 0.4) / 2
+    box(METAL[1], COLUMN_X[column] + 2.45, y, COLUMN_X[column + 1] + 0.23, y + 0.4)
+
+
+# iref strings, ten units each from iref at the west end to vss at the east end
+for name, extra in (("iref_1", ("sense", "hold")), ("iref_2", ("detect", None))):
+    row = n_rows[name]
+    row.add(NMOS, 2, 2, COLUMN_X[0], "vss", "vss", "dummy")
+    if extra[0] == "sense":
+        row.add(NMOS, 1.65, 2, COLUMN_X[1], "vss", "compare", "bar")
+    else:
+        row.add(NMOS, 2, 2, COLUMN_X[1], "vss", "detect", "compare")
+    for k in range(10):
+        left = "iref" if k == 0 else "chain"
+        right = "vss" if k == 9 else "chain"
+        row.add(NMOS, 1.95, 2, COLUMN_X[2 + k], left, right, "bar")
+        if k < 9:
+            chain(row, 2 + k, 1.95)
+    if extra[1] == "hold":
+        row.add(NMOS, 1.65, 2, COLUMN_X[12], "hold_source", "compare", "bar")
+    else:
+        row.add(NMOS, 2, 2, COLUMN_X[12], "vss", "vss", "dummy")
+    row.add(NMOS, 2, 2, COLUMN_X[LAST], "vss", "vss", "dummy")
 
 for name in ("dummy_north", "dummy_south"):
-    for c in range(11):
+    for c in range(COLUMNS):
         n_rows[name].add(NMOS, 2, 2, COLUMN_X[c], "vss", "vss", "dummy")
 
+# core rows: dummy, four m2, m1 drain and source, m1 source and drain, four m2, dummy
 for name in ("core_north", "core_south"):
     row = n_rows[name]
-    for c in range(11):
-        if c in (0, 10):
+    for c in range(COLUMNS):
+        if c in (0, LAST):
             row.add(NMOS, 2, 2, COLUMN_X[c], "vss", "vss", "dummy")
-        elif c == 5:
-            row.add(NMOS, 2, 2, COLUMN_X[c], "vss", "bar", "bar")                  # m1
+        elif c in (5, 8):
+            row.add(NMOS, 2, 2, COLUMN_X[c], "bar" if c == 5 else "chain", "chain" if c == 5 else "bar",
+                    "bar")                                                  # m1 drain unit
+        elif c in (6, 7):
+            row.add(NMOS, 2, 2, COLUMN_X[c], "chain" if c == 6 else "vss", "vss" if c == 6 else "chain",
+                    "bar")                                                  # m1 source unit
         else:
             row.add(NMOS, 2, 2, COLUMN_X[c], "core_source", "core_drain", "bar")   # m2
+    chain(row, 5, 2.0)
+    chain(row, 7, 2.0)
 
+# ib_pr legs: the low-power leg in the middle, ten fast legs, dummies at the ends
 row = n_rows["legs"]
-for c in range(11):
-    drain = "pr_common" if c == 5 else "pr_fast_drain"
-    row.add(NMOS, 2.4, 2, COLUMN_X[c], "vss", drain, "bar")
+for c in range(COLUMNS):
+    if c in (0, 1, LAST):
+        row.add(NMOS, 2.3, 2, COLUMN_X[c], "vss", "vss", "dummy")
+    else:
+        drain = "pr_common" if c == 7 else "pr_fast_drain"
+        row.add(NMOS, 2.3, 2, COLUMN_X[c], "vss", drain, "bar")
 
 for name, row in n_rows.items():
     row.build("gate_n" if name not in ("dummy_north", "dummy_south") else None, TRUNK["gate_n"])
@@ -307,11 +335,11 @@ for name in n_rows:
     tracks[(name, "vss")][1].append(EAST_TIE + 0.25)
     via(1, EAST_TIE + 0.25, n_rows[name].track_y("vss"))
 
-# iref straight up from the top of the stack
-row = n_rows["iref"]
-iref_x = COLUMN_X[1] + 0.15
-via(2, iref_x, row.track_y("iref"), landing=2)
-wire(3, iref_x, row.track_y("iref"), iref_x, TOP_TIE + 0.5)
+# iref from the south string up past the core and out of the north edge
+iref_x = COLUMN_X[2] + 0.15
+for name in ("iref_1", "iref_2"):
+    via(2, iref_x, n_rows[name].track_y("iref"), landing=2)
+wire(3, iref_x, n_rows["iref_2"].track_y("iref"), iref_x, TOP_TIE + 0.5)
 port("iref", 3, iref_x - 0.1, TOP_TIE, iref_x + 0.1, TOP_TIE + 0.5)
 
 # core_source up the west side of the array and over to the north end of the first core bar
@@ -327,46 +355,61 @@ wire(2, core_bar_x, head_y["north"], core_x, head_y["north"])
 via(1, core_bar_x, head_y["north"])
 
 
-# PMOS array, two rows of mirror units on gate_p, m3 and m4 crossed in the middle columns
+# PMOS array, three rows of units on gate_p. m3 and m4 are four strings of two units each, in the
+# middle columns of the two northern rows and crossed between them; the southern row holds the
+# remaining fast legs of ib_buf.
 
-P_TRACKS = {"north": ["vdda", "detect", "gate_n", "buf_fast_drain", "compare", "ib_tc"],
-            "south": ["vdda", "gate_n", "ib_buf", "buf_fast_drain"]}
+P_TRACKS = {"north": ["vdda", "detect", "gate_n", "compare", "ib_tc", "ib_buf"],
+            "middle": ["vdda", "gate_n", "buf_fast_drain"],
+            "south": ["vdda", "buf_fast_drain"]}
 P_TOP_TIE = N_SOUTH_TIE - 1.8
 P_WEST_TIE = EAST_TIE + 1.3
 north_top = P_TOP_TIE - 0.8
 p_rows = {"north": Row("p_north", north_top - 1.0, P_TRACKS["north"])}
-p_rows["south"] = Row("p_south", row_below(p_rows["north"].y, P_TRACKS["north"]) - 1.0, P_TRACKS["south"])
+p_rows["middle"] = Row("p_middle", row_below(p_rows["north"].y, P_TRACKS["north"]) - 1.0, P_TRACKS["middle"])
+p_rows["south"] = Row("p_south", row_below(p_rows["middle"].y, P_TRACKS["middle"]) - 1.0, P_TRACKS["south"])
 P_SOUTH_TIE = p_rows["south"].track_y("buf_fast_drain") - 0.145 - 0.25 - 1.0
 
 PMOS = "pmos"
+
+
+def mirror_pair(row, column, drain, order):
+    # one string of two units, drain unit and source unit in the given order from west to east
+    if order == "drain_first":
+        row.add(PMOS, 1, 2, COLUMN_X[column], drain, "chain", "bar")
+        row.add(PMOS, 1, 2, COLUMN_X[column + 1], "chain", "vdda", "bar")
+    else:
+        row.add(PMOS, 1, 2, COLUMN_X[column], "vdda", "chain", "bar")
+        row.add(PMOS, 1, 2, COLUMN_X[column + 1], "chain", drain, "bar")
+    chain(row, column, 1.0)
+
+
+# middle columns: m3 m4 m4 m3 in the north row, m4 m3 m3 m4 in the middle row
+for name, devices in (("north", ("bar", "gate_n", "gate_n", "bar")),
+                      ("middle", ("gate_n", "bar", "bar", "gate_n"))):
+    row = p_rows[name]
+    row.add(PMOS, 1, 2, COLUMN_X[0], "vdda", "vdda", "dummy")
+    if name == "north":
+        row.add(PMOS, 0.5, 2, COLUMN_X[1], "vdda", "compare", "bar")    # copy
+        row.add(PMOS, 1, 2, COLUMN_X[2], "vdda", "detect", "bar")       # detect_load
+    else:
+        row.add(PMOS, 1, 2, COLUMN_X[1], "vdda", "buf_fast_drain", "bar")
+        row.add(PMOS, 1, 2, COLUMN_X[2], "vdda", "buf_fast_drain", "bar")
+    for k, drain in enumerate(devices):
+        mirror_pair(row, 3 + 2 * k, drain, "drain_first" if k % 2 == 0 else "source_first")
+    if name == "north":
+        row.add(PMOS, 1, 2, COLUMN_X[11], "vdda", "ib_tc", "bar")       # tc, beside buf_low
+        row.add(PMOS, 1, 2, COLUMN_X[12], "vdda", "ib_buf", "bar")      # buf_low
+    else:
+        row.add(PMOS, 1, 2, COLUMN_X[11], "vdda", "buf_fast_drain", "bar")
+        row.add(PMOS, 1, 2, COLUMN_X[12], "vdda", "buf_fast_drain", "bar")
+    row.add(PMOS, 1, 2, COLUMN_X[LAST], "vdda", "vdda", "dummy")
 row = p_rows["south"]
-for c in range(11):
-    if c in (0, 10):
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "vdda", "dummy")
-    elif c == 4:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "bar", "bar")          # m3
-    elif c == 5:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "gate_n", "bar")       # m4
-    elif c == 6:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "ib_buf", "bar")       # buf_low
-    else:
+for c in range(COLUMNS):
+    if 4 <= c <= 8:
         row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "buf_fast_drain", "bar")
-row = p_rows["north"]
-for c in range(11):
-    if c in (0, 9, 10):
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "vdda", "dummy")
-    elif c == 4:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "gate_n", "bar")       # m4
-    elif c == 5:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "bar", "bar")          # m3
-    elif c == 6:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "ib_tc", "bar")        # tc, beside buf_low in the row below
-    elif c == 7:
-        row.add(PMOS, 0.5, 2, COLUMN_X[c], "vdda", "compare", "bar")    # copy
-    elif c == 8:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "detect", "bar")       # detect_load
     else:
-        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "buf_fast_drain", "bar")
+        row.add(PMOS, 1, 2, COLUMN_X[c], "vdda", "vdda", "dummy")
 for row in p_rows.values():
     row.build("gate_p", TRUNK["gate_p"])
     box(PSD, COLUMN_X[0] - 0.18, row.y - 0.55, ARRAY_RIGHT + 0.18, row.top + 0.55)
