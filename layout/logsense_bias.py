@@ -227,18 +227,18 @@ wire(2, vmid_x, head_y["north"], vmid_x, TOP_TIE + 0.5, 0.3)
 port("vmid", 2, vmid_x - 0.15, TOP_TIE, vmid_x + 0.15, TOP_TIE + 0.5)
 
 
-# NMOS array, from north to south: a dummy row, the first iref string with the comparator's sense
-# and hold, the two core rows, the second iref string with detect, a dummy row, and the ib_pr legs.
+# NMOS array, from north to south: a dummy row, the first iref string with the comparator's sense,
+# hold and detect, the two core rows, the second iref string, a dummy row, and the ib_pr legs.
 # The iref strings sit on either side of the core, centred on its columns, so the stack and the core
 # share one centroid. Each core row holds two m1 strings in its middle columns, mirrored about the
 # centre, with four m2 units on each side.
 
 N_TRACKS = {
     "dummy_north": ["vss"],
-    "iref_1": ["vss", "iref", "compare", "hold_source"],
+    "iref_1": ["vss", "iref", "compare", "hold_source", "detect"],
     "core_north": ["vss", "core_source", "core_drain"],
     "core_south": ["vss", "core_source", "core_drain"],
-    "iref_2": ["vss", "iref", "compare", "detect"],
+    "iref_2": ["vss", "iref"],
     "dummy_south": ["vss"],
     "legs": ["vss", "pr_common", "pr_fast_drain"],
 }
@@ -270,24 +270,27 @@ def chain(row, column, height):
 
 
 # iref strings, ten units each from iref at the west end to vss at the east end
-for name, extra in (("iref_1", ("sense", "hold")), ("iref_2", ("detect", None))):
+# The comparator's devices sit together at the east end of the first string's row, next to the trunks,
+# with hold_source between the compare and detect tracks. Spread along the row, with detect beside
+# compare, they made ready about 0.3 us later on the extraction, and pd passed its final value by
+# 28 mV at typ and 55 mV at ff_cold. The second string sits two columns further east, so that the
+# two strings' centroid is the core's.
+for name, first in (("iref_1", 1), ("iref_2", 3)):
     row = n_rows[name]
-    row.add(NMOS, 2, 2, COLUMN_X[0], "vss", "vss", "dummy")
-    if extra[0] == "sense":
-        row.add(NMOS, 1.65, 2, COLUMN_X[1], "vss", "compare", "bar")
-    else:
-        row.add(NMOS, 2, 2, COLUMN_X[1], "vss", "detect", "compare")
+    for c in range(first):
+        row.add(NMOS, 2, 2, COLUMN_X[c], "vss", "vss", "dummy")
     for k in range(10):
         left = "iref" if k == 0 else "chain"
         right = "vss" if k == 9 else "chain"
-        row.add(NMOS, 1.95, 2, COLUMN_X[2 + k], left, right, "bar")
+        row.add(NMOS, 1.95, 2, COLUMN_X[first + k], left, right, "bar")
         if k < 9:
-            chain(row, 2 + k, 1.95)
-    if extra[1] == "hold":
-        row.add(NMOS, 1.65, 2, COLUMN_X[12], "hold_source", "compare", "bar")
+            chain(row, first + k, 1.95)
+    if name == "iref_1":
+        row.add(NMOS, 1.65, 2, COLUMN_X[11], "vss", "compare", "bar")          # sense
+        row.add(NMOS, 1.65, 2, COLUMN_X[12], "hold_source", "compare", "bar")  # hold
+        row.add(NMOS, 2, 2, COLUMN_X[LAST], "vss", "detect", "compare")        # detect
     else:
-        row.add(NMOS, 2, 2, COLUMN_X[12], "vss", "vss", "dummy")
-    row.add(NMOS, 2, 2, COLUMN_X[LAST], "vss", "vss", "dummy")
+        row.add(NMOS, 2, 2, COLUMN_X[LAST], "vss", "vss", "dummy")
 
 for name in ("dummy_north", "dummy_south"):
     for c in range(COLUMNS):
@@ -336,7 +339,8 @@ for name in n_rows:
     via(1, EAST_TIE + 0.25, n_rows[name].track_y("vss"))
 
 # iref from the south string up past the core and out of the north edge
-iref_x = COLUMN_X[2] + 0.15
+iref_x = COLUMN_X[1] + 0.15
+n_rows["iref_2"].tap("iref", iref_x)
 for name in ("iref_1", "iref_2"):
     via(2, iref_x, n_rows[name].track_y("iref"), landing=2)
 wire(3, iref_x, n_rows["iref_2"].track_y("iref"), iref_x, TOP_TIE + 0.5)
@@ -390,16 +394,17 @@ for name, devices in (("north", ("bar", "gate_n", "gate_n", "bar")),
     row = p_rows[name]
     row.add(PMOS, 1, 2, COLUMN_X[0], "vdda", "vdda", "dummy")
     if name == "north":
-        row.add(PMOS, 0.5, 2, COLUMN_X[1], "vdda", "compare", "bar")    # copy
-        row.add(PMOS, 1, 2, COLUMN_X[2], "vdda", "detect", "bar")       # detect_load
+        row.add(PMOS, 1, 2, COLUMN_X[1], "vdda", "ib_tc", "bar")        # tc, beside buf_low
+        row.add(PMOS, 1, 2, COLUMN_X[2], "vdda", "ib_buf", "bar")       # buf_low
     else:
         row.add(PMOS, 1, 2, COLUMN_X[1], "vdda", "buf_fast_drain", "bar")
         row.add(PMOS, 1, 2, COLUMN_X[2], "vdda", "buf_fast_drain", "bar")
     for k, drain in enumerate(devices):
         mirror_pair(row, 3 + 2 * k, drain, "drain_first" if k % 2 == 0 else "source_first")
     if name == "north":
-        row.add(PMOS, 1, 2, COLUMN_X[11], "vdda", "ib_tc", "bar")       # tc, beside buf_low
-        row.add(PMOS, 1, 2, COLUMN_X[12], "vdda", "ib_buf", "bar")      # buf_low
+        # the comparator's loads at the east end, next to the trunks
+        row.add(PMOS, 1, 2, COLUMN_X[11], "vdda", "detect", "bar")      # detect_load
+        row.add(PMOS, 0.5, 2, COLUMN_X[12], "vdda", "compare", "bar")   # copy
     else:
         row.add(PMOS, 1, 2, COLUMN_X[11], "vdda", "buf_fast_drain", "bar")
         row.add(PMOS, 1, 2, COLUMN_X[12], "vdda", "buf_fast_drain", "bar")
