@@ -133,7 +133,7 @@ Xtc ib_tc gate_p vdda vdda sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=
 * iref sink
 * Two strings of ten units in series, W/L 0.2 against m1's 2, carry a tenth of m1's current and
 * shield the lower units from the pin voltage, so iref moves by only a few percent over the 0.4 to
-* 0.8 V that vref spans. 80 um2 give 0.5 mV at vout against 0.94 mV for the five units before. The
+* 0.8 V that vref spans. 80 um2 give about 0.5 mV at vout against about 1 mV for the five units. The
 * units are 1.95 um wide, not 2 um, to take back the higher gate voltage of the m1 strings.
 Xiref_1_01 iref gate_n iref_1_01 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
 Xiref_1_02 iref_1_01 gate_n iref_1_02 vss sg13_lv_nmos w=1.95u l=2u as=0.663p ad=0.663p ps=4.58u pd=4.58u
