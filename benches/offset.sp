@@ -24,10 +24,12 @@ Vdecade decade 0 -9
 Bphoto pd 0 I = pow(10, v(decade))
 
 .control
-* The output at 1 nA is reached by a sweep down from 100 nA. A fresh operating point at 1 nA fell
+* The output at 1 nA is reached by a sweep down from 10 nA. A fresh operating point at 1 nA fell
 * back to ngspice's transient operating point in some samples at ss_cold, which stopped before
-* the loop had settled and read about 15 mV high.
-dc Vdecade -7 -9 -0.25
+* the loop had settled and read about 15 mV high. One at 100 nA found none in 2 of 100 samples at
+* ss_cold once the offset shares were cut. All 100 converge from 10 nA, and the 98 that converged
+* from both starts read the same within 0.2 mV.
+dc Vdecade -8 -9 -0.25
 meas dc output_1n find v(vout) at=-9
 let vout_mv = output_1n * 1000
 print vout_mv
