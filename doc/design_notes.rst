@@ -488,3 +488,135 @@ the locked rows are still judged on the channel without it, as listed in signoff
 next cut needs a class-AB or lower-current voltage-to-current converter, so that I0 and R1 set
 less offset and current, loops without degeneration resistors or with far longer ones, and a
 robust operating point.
+
+Offset shares of the photoreceptor and iref
+-------------------------------------------
+
+The correction stage multiplies the photoreceptor's offset by its untrimmed gain, up to 1.32 at
+ss_cold, so the channel's offset at 1 nA had to come down first. ``make offset-shares`` runs the
+offset bench at typ on the schematic with 60 samples on copies of the block netlists in which one
+group of devices keeps its mismatch (benches/offset_shares.py). Before the change the shares were
+4.05 mV from Mfb against Mref, 1.82 mV from the amplifier's pair and 3.96 mV from its mirror load,
+2.61 mV from the bias core and 0.94 mV from the iref stack, with 5.45 mV for every device
+(runs/offset_shares_before.txt). The load's share was larger than the pair's, so doubling the
+pair alone could not bring the amplifier near 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (mV)
+     - After (mV)
+     - Change
+   * - Mfb against Mref
+     - 4.05
+     - 2.31
+     - 46.4 um by 0.18 um each, four times the area at the same length
+   * - amplifier pair
+     - 1.82
+     - 1.29
+     - 16 um by 0.5 um each, twice the area
+   * - amplifier mirror load
+     - 3.96
+     - 1.14
+     - 0.6 um by 6 um each, in strong inversion in fast mode
+   * - bias core (m1 to m4 and the core resistor)
+     - 2.61
+     - 1.31
+     - m1, m3 and m4 each four strings of two units in series
+   * - iref stack
+     - 0.94
+     - 0.43
+     - two strings of ten units, four times the area
+   * - vmid divider
+     - 0.77
+     - 0.76
+     - none, its share cancels in the correction stage
+   * - buffer
+     - 0.94
+     - 0.93
+     - none
+   * - every device
+     - 5.45
+     - 2.98
+     -
+
+The shares' root sum of squares, 6.68 mV before and 3.41 mV after, lies above the figure with
+every device by about a fifth. 60 samples estimate each sigma to about 9 %, so the shares rank the
+groups but do not add exactly.
+
+Mfb against Mref stays above the plan's 2 mV, at 2.42 mV in 200 samples. Besides the threshold
+term, which falls with the area, the kit's cards draw an absolute length error for each device,
+which does not fall with the width and counts at 0.18 um. A development run at 0.25 um gave
+1.71 mV in 100 samples, with vref 30 mV higher at ss_hot and 88.5 mV of tail headroom there. The
+length was kept, since it sets vref and the tail's headroom at 1.08 V, and the channel already
+meets the offset target.
+
+A long mirror load in strong inversion lowers its transconductance, and with it both its share of
+the offset and the mirror pole. An area-only load would have needed about six times the area for
+the same share and lowered the pole about six times. Of seven sizes compared at typ and ss_cold,
+0.6 um by 6 um gave the amplifier 1.68 and 1.80 mV at vlog, and 0.6 um by 5 um 1.97 mV at ss_cold.
+
+In the bias generator m1's mismatch enters iref twice, through the core current and through the
+copy, and m3 against m4 enters with the same weight as m1. Each of the three became four strings
+of two units in series, which keeps their W/L and current density at four times the area, and the
+iref stack became two strings of ten units. The lower unit of each string works at a few
+millivolts of drain voltage and has no drain-induced barrier lowering, so gate_n rose, ib_pr came
+out 6 % (typ) to 12 % (ss_cold) high and iref up to 9 % high. The ib_pr legs went from 2.4 um to
+2.3 um, the stack's units to 1.95 um and the comparator's sense and hold from 1.7 um to 1.65 um.
+The effect depends on the corner, so iref still moves by +5.3 % at ss_cold and -5.7 % at ff_hot,
+and the other currents by up to 6 %, against the old design (schematic, development deck with the
+real photoreceptor and buffer as loads).
+
+Mirror pole of the long mirror load
+-----------------------------------
+
+A larger or longer load lowers the mirror pole, whose ratio to the loop crossover does not depend
+on the current. The stability bench now prints the pole at 10 nA in each mode
+(mirror_pole_fast_mhz, mirror_pole_low_power_mhz) as the -3 dB frequency of the diode node
+against the inverting device's gate-source voltage, probed at its source because vref follows pd
+through the pair at a few megahertz. On the drawn cell the pole fell from 14 to 44 MHz to 7 to
+12 MHz in fast mode and from 1.7 to 4.8 MHz to 1.3 to 2.6 MHz in low-power mode over the five
+corners. It now sits 2.2 to 2.9 times above the highest loop crossover in fast mode and 5.3 to 8.7
+times in low-power mode. The photoreceptor's phase margin fell by 0.8 to 7.6 degrees, to 62.6
+degrees at ff_hot in low-power mode.
+
+Offset difference between the modes
+-----------------------------------
+
+The strong-inversion load has a different share of the offset in each mode, since the low-power
+mode's 50 nA a side puts it near weak inversion. At typ with 30 samples the output in fast mode
+minus the output in low-power mode has a sigma of 1.14 mV on the schematic and 1.03 mV on the drawn
+cell, against 0.47 mV before. The correction stage trims its level in fast mode only, and the plan
+counts on the two modes agreeing within 1 mV sigma, so that stage's mismatch record must read this
+difference with the stage in the channel.
+
+Planted faults after the move to a shared drawing module
+--------------------------------------------------------
+
+The two planted faults that patch layout/logsense_pr.py (the left-out vref via and the Miller
+capacitor without its nulling resistor) no longer applied once the drawing primitives moved to
+layout/draw.py, because their context lines changed. Both were regenerated against the redrawn
+cell with the same fault.
+
+Ready comparator in the redrawn bias generator
+----------------------------------------------
+
+In the first redraw of the bias generator the comparator's sense device sat at one end of the
+stack's row and detect beside compare in the other row. On the extraction ready came 0.80 us after
+enable at typ, against 0.45 us on the schematic and 0.56 us with the old layout. vref was then
+well up when vlog was released, and the release carried pd past its final value by 28 mV at typ
+and 55 mV at ff_cold. A stronger start-up injector brought ready back but made the kick larger, so
+it was reverted. With sense, hold, detect, the copy and the detect load together at the east end
+of their rows, next to the trunks, and hold_source between compare and detect, ready comes at
+0.73 us at typ and pd passes its final value by 1.5 mV or less.
+
+Leakage bench after the resize
+------------------------------
+
+benches/pd_leakage.sp holds its own copies of Mfb and the inverting input device to read their
+currents, and they were still at the old sizes, so the feedback current read a quarter of the real
+one. Both copies now have the new sizes. With them, the bench's last point at ff_hot in fast mode,
+10 pA, falls back to ngspice's transient operating point and leaves about 1 nA unexplained, while
+low-power mode converges with 29.7 pA through Mfb and 9.6 pA at the pair's gate, against 5.2 pA
+before, as the pair's gate area doubled. runs/pd_leakage.txt predates the resize.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, a second review of the plan and the
 specification followed, and the landed first cut was reviewed as netlists and benches (rows F1 to
 F8). The signed-off design was then reviewed (rows D1 to D8, N1, H1 and H2), and so was the plan of
-the temperature correction (rows T1 to T5). Each row below is a case that held, its severity, the fix or the reason for none, and the run
+the temperature correction (rows T1 to T5). The review of the correction stage's first cut and of
+the revised plan gave rows C1 to C8 and P1 to P5, of which C1, P1, P2 and P5 concern the offset of
+the photoreceptor and the bias generator and are answered here. Each row below is a case that held, its severity, the fix or the reason for none, and the run
 that covers it with its figure at typ. Rows R1 to S5 give figures from the schematic, simulated by
 the named bench under ``signoff sim signoff/logsense.toml BENCH --corner typ`` unless the row says
 otherwise. Rows F1 to F8 give figures from ``signoff run signoff/logsense.toml`` or the named
@@ -294,3 +296,35 @@ from its schematic.
        low-power mode.
      - development decks: 370 to 390 kHz fast and 144 to 184 kHz low power at typ. In the channel
        trial the stage drew about 0.78 uA in low-power mode, over its budget (design notes)
+   * - C1
+     - The correction stage's gain of up to 1.32 at ss_cold multiplies the photoreceptor's offset,
+       6.3 mV in the offset row and 6.9 mV in 100 samples, past the row's 10 mV before the stage
+       adds its own.
+     - Blocks the stage
+     - Mfb and Mref at four times their area, the pair at twice its area, a long mirror load in
+       strong inversion, and m1, m3, m4 and the iref stack at four times their area, both cells
+       redrawn.
+     - offset-shares: 2.98 mV with every device, 5.45 before (runs/offset_shares.txt). Offset row
+       and 100-sample record in the README
+   * - P1
+     - Halving the photoreceptor's offset alone leaves the channel near 4 mV, since the bias
+       generator's 2.5 mV is untouched and the amplifier's input offset reaches vlog multiplied by n.
+     - Blocks the stage
+     - The shares are budgeted at vlog and measured one group at a time. iref's share came down
+       with the core's mirrors and the stack.
+     - offset-shares: Mfb against Mref 2.31 mV, pair 1.29 mV, load 1.14 mV, bias core 1.31 mV,
+       iref stack 0.43 mV
+   * - P2
+     - A larger mirror load lowers the mirror pole and with it the photoreceptor's phase margin.
+     - Breaks photoreceptor_stability
+     - The load is long and narrow rather than large, and the stability bench prints the mirror
+       pole in each mode.
+     - stability: mirror pole 9.4 MHz fast and 1.98 MHz low power at typ, 23.1 and 2.72 MHz
+       before. Margin 72.8 and 64.3 degrees at typ, 62.6 worst at ff_hot (design notes)
+   * - P5
+     - The plan's port table gave logsense_pr no mode pin, though its nulling resistor is switched
+       with the mode.
+     - Documentation
+     - The photoreceptor's subcircuit carries mode, and the stability bench runs both modes from a
+       reset circuit.
+     - stability: 72.8 degrees fast and 64.3 degrees low power at typ

@@ -82,8 +82,8 @@ the extracted cells. With 100 samples the offset sigma is 6.82 mV at typ and 6.9
 
 | Cell | Size | Matching |
 |---|---|---|
-| logsense_pr | 90.4 um by 31.3 um | Mfb and Mref interdigitated with dummies, the input pair in common centroid in its own well, the NMOS mirrors interdigitated, the PMOS bias, tail and load in one common-centroid row (bias, load, load, tail, tail, load, load, bias), a tie ring around each group |
-| logsense_bias | 95.7 um by 77.4 um | the 18-unit core pair in common centroid, PMOS mirrors interdigitated with the ib_tc unit among them, the core resistor and the 50 vmid segments in one array of 55 rhigh bars with a dummy at each end |
+| logsense_pr | 90.4 um by 39.5 um | Mfb and Mref as sixteen two-finger units each, A B B A four times over with a dummy at each end in their own tie ring, the input pair in common centroid (A B B A A B B A between dummies) in its own well, the long NMOS mirror load interdigitated between dummies under one poly sheet, the PMOS bias, tail and load in one common-centroid row (bias, load, load, tail, tail, load, load, bias), a tie ring around each group |
+| logsense_bias | 105.3 um by 77.4 um | the core in common centroid, two m1 strings in the middle of each core row between four m2 units a side and dummies, one iref string on each side of the core sharing its centroid, the m3 and m4 strings crossed over two PMOS rows with the ib_tc unit among the mirrors, the comparator's devices together beside the trunks, the core resistor and the 50 vmid segments in one array of 55 rhigh bars with a dummy at each end |
 
 ![logsense_pr layout](doc/logsense_pr_layout.png)
 
@@ -287,6 +287,8 @@ Longer runs outside CI record their results in runs/:
 | Target | Runs | Record |
 |---|---|---|
 | `make offset-samples` | the offset bench with 100 samples at typ and ss_cold | runs/offset_samples.txt |
+| `make offset-shares` | the offset bench at typ on the schematic, 60 samples, with mismatch on one group of devices at a time | runs/offset_shares.txt (runs/offset_shares_before.txt before the offset cut) |
+| `make minimum-waits` | two 10 nA wake-ups with a gap between them in each mode and across a mode change at the five corners | runs/minimum_waits.txt |
 | `make pd-leakage` | every current on pd at 10 pA and ff_hot, both modes | runs/pd_leakage.txt |
 | `make datasheet-corners` | light steps, supply rejection and the currents on pd at the five corners | runs/datasheet_corners.txt |
 | `make trim-record` | the trim bench on logsense_afe_corrected at the locked and crossed corners | runs/trim.txt |
