@@ -205,8 +205,32 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
      - start_up
 
 The offset row's 30 fixed samples estimate the sigma only to about 13 %. With 100 samples
-(``make offset-samples``, runs/offset_samples.txt, extracted) the sigma at 1 nA is 6.82 mV at typ
-and 6.93 mV at ss_cold.
+(``make offset-samples``, runs/offset_samples.txt, extracted) the sigma at 1 nA is 2.88 mV at
+typ and 2.96 mV at ss_cold. The shares below come from the offset bench at typ on the
+schematic with 60 samples and the mismatch of one group of devices at a time (``make
+offset-shares``, runs/offset_shares.txt).
+
+.. list-table:: Offset shares at 1 nA, typ, schematic
+   :header-rows: 1
+
+   * - Group
+     - Sigma (mV)
+   * - Mfb against Mref
+     - 2.31
+   * - amplifier pair
+     - 1.29
+   * - amplifier mirror load
+     - 1.14
+   * - bias core (m1 to m4, core resistor)
+     - 1.31
+   * - iref stack
+     - 0.43
+   * - vmid divider
+     - 0.76
+   * - buffer
+     - 0.93
+   * - every device
+     - 2.98
 
 The supply current at ss_cold, ss_hot, ff_cold and ff_hot comes from
 ``signoff sim signoff/logsense.toml supply --corner CORNER``, since the specification's row binds

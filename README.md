@@ -75,8 +75,33 @@ transfer bench.
 At typ, for example, iref is 9.7 nA, the output sits at 627 mV at 1 nA and rises by 74.6 mV a
 decade (transfer, fast mode), and the noise at 10 nA is 0.92 mV rms with two thirds of its power
 from the bias generator (noise). Both figures come from the same run of signoff/logsense.toml on
-the extracted cells. With 100 samples the offset sigma is 6.82 mV at typ and 6.93 mV at ss_cold
-(runs/offset_samples.txt), against 6.26 and 6.32 mV from the row's 30.
+the extracted cells.
+
+### Offset
+
+The correction stage multiplies the photoreceptor's offset by its untrimmed gain, up to 1.32 at
+ss_cold, so the offset at 1 nA was cut before the stage joins the channel. `make offset-shares`
+runs the offset bench at typ on the schematic with 60 samples, once for each group of devices with
+the mismatch of every other device switched off (benches/offset_shares.py).
+
+| Group | Share before (mV) | Share after (mV) | Devices after the cut |
+|---|---|---|---|
+| Mfb against Mref | 4.05 | 2.31 | 46.4 um by 0.18 um each, sixteen fingers, four times the area |
+| amplifier pair | 1.82 | 1.29 | 16 um by 0.5 um each, twice the area |
+| amplifier mirror load | 3.96 | 1.14 | 0.6 um by 6 um each, in strong inversion in fast mode |
+| bias core (m1 to m4, core resistor) | 2.61 | 1.31 | m1, m3 and m4 each four strings of two units in series, four times the area |
+| iref stack | 0.94 | 0.43 | two strings of ten 1.95 um by 2 um units, four times the area |
+| vmid divider | 0.77 | 0.76 | unchanged, its share cancels in the correction stage |
+| buffer | 0.94 | 0.93 | unchanged |
+| every device | 5.45 | 2.98 | |
+
+The records are runs/offset_shares_before.txt and runs/offset_shares.txt. With 100 samples on the
+extracted cells (`make offset-samples`, runs/offset_samples.txt) the sigma is 2.88 mV at typ
+and 2.96 mV at ss_cold, against 6.82 and 6.93 mV before the cut. Mfb against Mref stays
+above the 2 mV that the plan gave it, at 2.42 mV in 200 samples, because the kit's cards draw a
+length error for each device that does not fall with the width. The design notes give the
+reasons for the sizes, the mirror pole that the longer load costs, and the offset difference
+between the modes.
 
 ## Layout
 
