@@ -828,9 +828,9 @@ Layout
    * - Cell
      - Size
    * - logsense_pr
-     - 90.4 um by 31.3 um
+     - 90.4 um by 39.5 um
    * - logsense_bias
-     - 95.2 um by 77.4 um
+     - 105.3 um by 77.4 um
 
 .. image:: logsense_pr_layout.png
 
