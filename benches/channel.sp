@@ -23,12 +23,12 @@ Rclock clock_source clk 1k
 Vreset reset_source 0 pwl(0 0 1.2u 0 1.205u {vdd})
 Rreset reset_source rst_n 1k
 
-* Four starts, sampled at the edges at 3.5, 34.5, 59.5 and 84.5 us, the first two in fast mode and
+* Four starts, sampled at the edges at 3.5, 35.5, 59.5 and 84.5 us, the first two in fast mode and
 * the last two in low-power mode. The second wake-up follows the first after 18 us unbiased. The last
 * start comes on the first idle edge after the third sample, so its wake-up follows the earlier one by
 * the shortest gap the sequencer allows.
 Vstart start_source 0 pwl(0 0 3.2u 0 3.205u {vdd} 3.8u {vdd} 3.805u 0
-+ 34.2u 0 34.205u {vdd} 34.8u {vdd} 34.805u 0 59.2u 0 59.205u {vdd} 59.8u {vdd} 59.805u 0
++ 35.2u 0 35.205u {vdd} 35.8u {vdd} 35.805u 0 59.2u 0 59.205u {vdd} 59.8u {vdd} 59.805u 0
 + 84.2u 0 84.205u {vdd} 84.8u {vdd} 84.805u 0)
 Rstart start_source start 1k
 Vmode_request mode_request_source 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)

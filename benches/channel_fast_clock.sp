@@ -23,16 +23,16 @@ Rclock clock_source clk 1k
 Vreset reset_source 0 pwl(0 0 0.22u 0 0.225u {vdd})
 Rreset reset_source rst_n 1k
 
-* Two starts, sampled at the edges at 0.55 and 28.25 us, both in fast mode. The second wake-up follows
+* Two starts, sampled at the edges at 0.55 and 28.95 us, both in fast mode. The second wake-up follows
 * the first after 18 us unbiased, as in the 1 MHz channel bench.
 Vstart start_source 0 pwl(0 0 0.52u 0 0.525u {vdd} 0.58u {vdd} 0.585u 0
-+ 28.22u 0 28.225u {vdd} 28.28u {vdd} 28.285u 0)
++ 28.92u 0 28.925u {vdd} 28.98u {vdd} 28.985u 0)
 Rstart start_source start 1k
 Vmode_request mode_request_source 0 {vdd}
 Rmode_request mode_request_source mode_req 1k
 
 * sequencer and the channel it powers
-* A wait of zero gives the minimum wait of the mode, 94 clocks at 100 ns.
+* A wait of zero gives the minimum wait of the mode, 101 clocks at 100 ns.
 Xsequencer clk rst_n start mode_req bias_en mode valid
 + slope_trim5 slope_trim4 slope_trim3 slope_trim2 slope_trim1 slope_trim0
 + level_trim4 level_trim3 level_trim2 level_trim1 level_trim0 vddd 0 logsense_sequencer wait_cycles=0
@@ -66,7 +66,7 @@ Iphoto_settled pd_settled 0 10n
 
 .control
 save vout vout_settled valid bias_en vddd
-tran 5n 39u 0 10n
+tran 5n 39.7u 0 10n
 
 * The ADC registers valid one clock after it rises and samples in the clock after that, so the sample
 * is taken at the end of that window, 190 ns after valid rises.

@@ -416,10 +416,10 @@ Reset drops bias_en and mode together.
      - clock period in ns that the minimum waits are counted in, 20 to 1000, default 20
    * - FAST_MINIMUM_WAIT_NS
      - constant
-     - 9400 ns, the shortest wait in fast mode
+     - 10100 ns, the shortest wait in fast mode
    * - LOW_POWER_MINIMUM_WAIT_NS
      - constant
-     - 19700 ns, the shortest wait in low-power mode
+     - 19600 ns, the shortest wait in low-power mode
    * - SAMPLE_HOLD_CYCLES
      - constant
      - 2 clocks of bias after valid falls
@@ -440,16 +440,16 @@ from 1 to 50 MHz. The default of 20 ns is safe at every clock and costs only wai
      - Low-power mode
    * - 1 MHz
      - 1000
-     - 10
+     - 11
      - 20
    * - 10 MHz
      - 100
-     - 94
-     - 197
+     - 101
+     - 196
    * - 50 MHz
      - 20
-     - 470
-     - 985
+     - 505
+     - 980
 
 The logic bench runs the sequencer at 1000 ns and 100 ns, and the channel_fast_clock row samples
 two fast wake-ups of the transistor channel on a 10 MHz clock with the sequencer built for it.

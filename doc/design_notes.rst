@@ -620,3 +620,16 @@ one. Both copies now have the new sizes. With them, the bench's last point at ff
 10 pA, falls back to ngspice's transient operating point and leaves about 1 nA unexplained, while
 low-power mode converges with 29.7 pA through Mfb and 9.6 pA at the pair's gate, against 5.2 pA
 before, as the pair's gate area doubled. runs/pd_leakage.txt predates the resize.
+
+Minimum waits after the offset cut
+----------------------------------
+
+The larger Mfb, Mref and pair and the longer bias mirrors changed the wake-up. ``make
+minimum-waits`` runs two 10 nA wake-ups with a gap between them at the five corners, in each mode
+and across a mode change (runs/minimum_waits.txt, extracted). The slowest fast wake-up to 5 mV is
+now 5.41 us, at ss_cold after a 20 us gap, against 4.81 us before, and the slowest low-power one
+13.27 us, at ss_cold 2 us after a fast sample, against 13.35 us. With 3 us for the correction
+stage and 20 % added, rounded up to 100 ns, FAST_MINIMUM_WAIT_NS became 10100 and
+LOW_POWER_MINIMUM_WAIT_NS 19600. The channel bench's second fast start moved from 34.5 to 35.5 us
+and channel_fast_clock's from 28.25 to 28.95 us, so that each second wake-up still follows 18 us
+without bias.

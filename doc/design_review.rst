@@ -184,7 +184,7 @@ from its schematic.
      - The minimum waits were counted in clocks, 6 and 16. At a 50 MHz clock the fast wait is
        0.12 us, while at ss_cold vlog is not even released until 0.9 us.
      - Wrong samples at a fast clock
-     - The minimum waits are times, FAST_MINIMUM_WAIT_NS 9400 and LOW_POWER_MINIMUM_WAIT_NS 19700,
+     - The minimum waits are times, FAST_MINIMUM_WAIT_NS 10100 and LOW_POWER_MINIMUM_WAIT_NS 19600 since the offset cut,
        converted to clocks by the parameter CLOCK_PERIOD_NS (default 20) rounding up. Each
        co-simulated bench builds the sequencer for its own clock, and a project row runs the fast
        wake-ups on a 10 MHz clock.

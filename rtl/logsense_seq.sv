@@ -29,11 +29,11 @@ module logsense_seq #(
     localparam logic [15:0] SAMPLE_HOLD_CYCLES = 16'd2;
 
     // Shortest times from the rise of bias_en to valid. Each is the slowest 10 nA wake-up to 5 mV over the
-    // corners, a wake-up after a sample included (4.81 us fast, 13.35 us low power), plus 3 us for the
+    // corners, a wake-up after a sample included (5.41 us fast, 13.27 us low power), plus 3 us for the
     // correction stage, with 20 % added. They are provisional until the channel with the correction
     // stage is measured, and local so that no host setting can shorten them.
-    localparam int FAST_MINIMUM_WAIT_NS      = 9400;
-    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19700;
+    localparam int FAST_MINIMUM_WAIT_NS      = 10100;
+    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19600;
 
     // system clock range, 1 to 50 MHz
     localparam int SHORTEST_PERIOD_NS = 20;
@@ -50,7 +50,7 @@ module logsense_seq #(
     localparam int FAST_MINIMUM_CLOCKS      = clocks_for(FAST_MINIMUM_WAIT_NS);
     localparam int LOW_POWER_MINIMUM_CLOCKS = clocks_for(LOW_POWER_MINIMUM_WAIT_NS);
 
-    // The longest count, 19700 ns at 20 ns, is 985 clocks, far inside the 16-bit counter. The checks
+    // The longest count, 19600 ns at 20 ns, is 980 clocks, far inside the 16-bit counter. The checks
     // stop elaboration for a period outside the clock range or a time that no longer fits.
     // Icarus takes a single string in an elaboration task.
     if (CLOCK_PERIOD_NS < SHORTEST_PERIOD_NS || CLOCK_PERIOD_NS > LONGEST_PERIOD_NS) begin : period_out_of_range

@@ -34,8 +34,8 @@ module logsense_seq_bench #(
 
     // Shortest times from bias_en to valid that the channel needs, as the sequencer holds them. The
     // sequencer rounds them up to whole clocks of its period.
-    localparam int FAST_MINIMUM_WAIT_NS      = 9400;
-    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19700;
+    localparam int FAST_MINIMUM_WAIT_NS      = 10100;
+    localparam int LOW_POWER_MINIMUM_WAIT_NS = 19600;
     localparam int FAST_MINIMUM_WAIT         = (FAST_MINIMUM_WAIT_NS + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;
     localparam int LOW_POWER_MINIMUM_WAIT    = (LOW_POWER_MINIMUM_WAIT_NS + CLOCK_PERIOD_NS - 1) / CLOCK_PERIOD_NS;
     localparam int MAX_EDGES          = 20000;

@@ -174,17 +174,19 @@ rounding up, so the wait holds at any clock as slow as or slower than the parame
 default, 20 ns, is the fastest system clock. Each co-simulated bench builds the sequencer for its
 own clock (build/logsense_seq_cosim_1000ns.vvp for the 1 MHz benches and
 build/logsense_seq_cosim_100ns.vvp for the 10 MHz one), and the flow passes 20 ns. Elaboration
-stops for a period outside 20 to 1000 ns. The longest count, 985 clocks, fits the 16-bit counter.
+stops for a period outside 20 to 1000 ns. The longest count, 980 clocks, fits the 16-bit counter.
 
 The times are provisional until the channel with the correction stage is measured. Each is the
 slowest 10 nA wake-up to 5 mV over the five corners, including a wake-up that follows a sample after a
-gap of 2 to 100 us (runs/wake_up_pair.txt, extracted), plus 3 us for the correction stage, with
-20 % added.
+gap of 2 to 100 us and across a mode change (`make minimum-waits`, runs/minimum_waits.txt,
+extracted), plus 3 us for the correction stage, with 20 % added, rounded up to 100 ns. The offset
+cut of the photoreceptor and the bias generator slowed the fast wake-up from 4.81 to 5.41 us and
+sped the low-power one from 13.35 to 13.27 us.
 
 | Mode | Minimum wait | Clocks at 1 MHz | at 10 MHz | at 50 MHz | Slowest 10 nA wake-up to 5 mV, today |
 |---|---|---|---|---|---|
-| fast (mode_req high) | FAST_MINIMUM_WAIT_NS, 9.4 us | 10 | 94 | 470 | 4.81 us, ss_cold, after a 20 us gap |
-| low power (mode_req low) | LOW_POWER_MINIMUM_WAIT_NS, 19.7 us | 20 | 197 | 985 | 13.35 us, ss_cold, from the discharged state |
+| fast (mode_req high) | FAST_MINIMUM_WAIT_NS, 10.1 us | 11 | 101 | 505 | 5.41 us, ss_cold, after a 20 us gap |
+| low power (mode_req low) | LOW_POWER_MINIMUM_WAIT_NS, 19.6 us | 20 | 196 | 980 | 13.27 us, ss_cold, 2 us after a fast sample |
 
 The project row channel_fast_clock runs the channel bench's two fast wake-ups on a 10 MHz clock,
 with the sequencer built for it, and requires each sample within 5 mV of the settled output at every
