@@ -111,26 +111,24 @@ def well_tie(x1, y1, x2, y2, cover=False):
         box(METAL[1], x1, y1 + 0.03, x2, y2 - 0.03)
 
 
+def _ring(tie, left, bottom, right, upper, width, gap, half, inset):
+    # The strips stop short of each other at the corners, where butted implants would break their
+    # spacing rules, and Metal1 joins them so that no tie reaches its net through the bulk alone.
+    tie(left, bottom, left + width, upper)
+    tie(right - width, bottom, right, upper)
+    tie(left + gap, bottom, right - gap, bottom + width)
+    tie(left + gap, upper - width, right - gap, upper)
+    for x in (left + width / 2, right - width / 2):
+        box(METAL[1], x - half, bottom + inset, x + half, upper - inset)
+    for y in (bottom + width / 2, upper - width / 2):
+        box(METAL[1], left + inset, y - half, right - inset, y + half)
+
+
 def substrate_ring(left, bottom, right, upper):
-    # The strips stop short of each other at the corners, where butted pSD would break pSD.b,
-    # and Metal1 joins them so that no tie reaches vss through the substrate alone.
-    substrate_tie(left, bottom, left + 0.5, upper)
-    substrate_tie(right - 0.5, bottom, right, upper)
-    substrate_tie(left + 0.95, bottom, right - 0.95, bottom + 0.5)
-    substrate_tie(left + 0.95, upper - 0.5, right - 0.95, upper)
-    for x in (left + 0.25, right - 0.25):
-        box(METAL[1], x - 0.08, bottom + 0.17, x + 0.08, upper - 0.17)
-    for y in (bottom + 0.25, upper - 0.25):
-        box(METAL[1], left + 0.17, y - 0.08, right - 0.17, y + 0.08)
+    # ptap1 strips 0.5 um wide
+    _ring(substrate_tie, left, bottom, right, upper, 0.5, 0.95, 0.08, 0.17)
 
 
 def well_ring(left, bottom, right, upper):
-    # ntap1 strips 1 um wide, joined the same way
-    well_tie(left, bottom, left + 1.0, upper)
-    well_tie(right - 1.0, bottom, right, upper)
-    well_tie(left + 1.4, bottom, right - 1.4, bottom + 1.0)
-    well_tie(left + 1.4, upper - 1.0, right - 1.4, upper)
-    for x in (left + 0.5, right - 0.5):
-        box(METAL[1], x - 0.3, bottom + 0.2, x + 0.3, upper - 0.2)
-    for y in (bottom + 0.5, upper - 0.5):
-        box(METAL[1], left + 0.2, y - 0.3, right - 0.2, y + 0.3)
+    # ntap1 strips 1 um wide
+    _ring(well_tie, left, bottom, right, upper, 1.0, 1.4, 0.3, 0.2)
