@@ -18,6 +18,10 @@ that logsense_pr and logsense_bias were simulated from their drawn and extracted
 areas. The five corners are typ (tt, 1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C), ss_hot (ss,
 1.08 V, 85 C), ff_cold (ff, 1.32 V, 0 C) and ff_hot (ff, 1.32 V, 85 C), with the resistors and
 capacitors at their slow corner beside slow transistors and at their fast corner beside fast ones.
+The records runs/pd_leakage.txt, runs/datasheet_corners.txt, runs/trim.txt and
+runs/wake_up_pair.txt were made on the cells before their offset cut, so the sections that cite
+them (wait against photocurrent, dark wake-up, light steps, supply rejection, leakage at pd and
+temperature correction) describe the earlier cells.
 
 Block diagram
 -------------

@@ -325,6 +325,11 @@ Longer runs outside CI record their results in runs/:
 | `make model-parameters` | the model bench at the five corners | rtl/logsense_afe_model_corners.svh |
 | `make plots` | the datasheet's benches, then doc/plots.py, which needs matplotlib | doc/datasheet_*.png |
 
+runs/pd_leakage.txt, runs/datasheet_corners.txt, runs/trim.txt, runs/skewed_transfer.txt and
+runs/wake_up_pair.txt were made before the offset cut of the photoreceptor and the bias generator
+and have not been remade since, so the datasheet's light steps, supply rejection, leakage,
+trimmed figures and wait table at other photocurrents still describe the earlier cells.
+
 ## Layout of the repository
 
 | Folder | Contents |
