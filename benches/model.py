@@ -220,7 +220,7 @@ def wake_up_run(settings, centres, iref, slope):
     for mode, _ in MODES:
         data = table(settings, f"model_wake_up_{mode}.dat")
         record = parameters_from.wake_up(data.column(data.names[0]), data.column("en"), data.column("vlog"),
-                                         data.column("vmid"), data.column("ready"), vdd,
+                                         data.column("reference"), data.column("ready"), vdd,
                                          f"model_wake_up {mode}")
         record["delay"] = record["release"] - record["enable"]
         record["slew"] = record["peak"] / (record["peak_time"] - record["release"])

@@ -184,17 +184,17 @@ def check_times(times, name):
             raise MeasureError(f"{name}: time falls from {earlier:g} to {later:g} s")
 
 
-def wake_up(times, en, vlog, vmid, ready, supply, name="wake-up"):
+def wake_up(times, en, vlog, reference, ready, supply, name="wake-up"):
     """Enable time, reference time constant, release time, and the peak of vlog with its time."""
     check_times(times, name)
     enable = crossing(times, en, supply / 2, name=f"{name}: en")
 
-    # vmid as 1 - exp(-t / tau) from its 63 % and 95 % points
-    final = vmid[-1]
+    # reference as 1 - exp(-t / tau) from its 63 % and 95 % points
+    final = reference[-1]
     if final <= 0:
-        raise MeasureError(f"{name}: vmid ends at {final:g} V")
-    early = crossing(times, vmid, (1 - math.exp(-1)) * final, enable, name=f"{name}: vmid")
-    late = crossing(times, vmid, 0.95 * final, enable, name=f"{name}: vmid")
+        raise MeasureError(f"{name}: the reference ends at {final:g} V")
+    early = crossing(times, reference, (1 - math.exp(-1)) * final, enable, name=f"{name}: reference")
+    late = crossing(times, reference, 0.95 * final, enable, name=f"{name}: reference")
     reference_tau = (late - early) / (math.log(20) - 1)
 
     release = crossing(times, ready, supply / 2, enable, name=f"{name}: ready")
@@ -235,7 +235,7 @@ def broad_peak(times, values, start, width, name="data"):
 
 
 def wake_current(peak, peak_time, enable, centre, reference_tau, iref, slope_per_decade):
-    """Current of the feedback device at vlog's peak, against the level that vmid had reached then."""
+    """Current of the feedback device at vlog's peak, against the reference's level at that time."""
     level = centre * (1 - math.exp(-(peak_time - enable) / reference_tau))
     return iref * 10 ** ((peak - level) / slope_per_decade)
 

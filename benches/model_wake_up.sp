@@ -34,13 +34,15 @@ foreach level 1 0
   end
   reset
 
-  save en xafe.vlog xafe.xblocks.vmid xafe.xblocks.ready
+  save en xafe.vlog xafe.xblocks.vref xafe.xblocks.ready
   tran 10n $stop 0 50n
   let en = v(en)
   let vlog = v(xafe.vlog)
-  let vmid = v(xafe.xblocks.vmid)
+  * The reference's settling is read on vref, which pd and with it vlog follow. It trails vmid through
+  * the replica, and it still rises when a slip in the top leaves vmid unbiased.
+  let reference = v(xafe.xblocks.vref)
   let ready = v(xafe.xblocks.ready)
-  wrdata model_wake_up_{$mode}.dat en vlog vmid ready
+  wrdata model_wake_up_{$mode}.dat en vlog reference ready
   destroy all
 end
 .endc

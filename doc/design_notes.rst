@@ -633,3 +633,15 @@ stage and 20 % added, rounded up to 100 ns, FAST_MINIMUM_WAIT_NS became 10100 an
 LOW_POWER_MINIMUM_WAIT_NS 19600. The channel bench's second fast start moved from 34.5 to 35.5 us
 and channel_fast_clock's from 28.25 to 28.95 us, so that each second wake-up still follows 18 us
 without bias.
+
+Planted port swap stopped the model bench
+-----------------------------------------
+
+The planted fault that swaps the bias generator's iref and vmid ports in the analog top must fail
+model_agreement. With the redrawn bias generator the swapped top leaves the vmid net at 27 uV,
+falling after enable, and the model bench stopped at ss_cold, ss_hot and ff_cold when it read the
+reference's time constant from vmid, so the row gave no figure instead of a failing one. The
+model's wake-up now reads that time constant on vref, which pd and with it vlog follow, and which
+still rises under the swap. On the correct top the two differ by at most 0.04 us (model bench,
+five corners, 0.70 against 0.67 us at ss_cold). Under the swap the bench now runs at ss_cold,
+ss_hot and ff_cold, where it had stopped, and model_agreement misses there by 114 to 228 mV.
