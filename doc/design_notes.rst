@@ -309,6 +309,7 @@ and the buffer's input pair then leaves its tail little room. The tail is still 
 transfer rows hold there (deviation 1.4 mV). Widening the window for this crossing would take
 margin from the input pair at 1 uA on fast NMOS and slow PMOS, so it is listed and not mended. The
 trim of the level, which the bias generator's spread of iref needs anyway, removes the cause.
+After the offset cut the same crossing keeps 2.7 mV, and every other row of the record is met.
 
 Leakage at pd besides the dark current
 --------------------------------------
