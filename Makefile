@@ -37,9 +37,17 @@ setup:
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 
 # unit tests, then the sign-off of every configuration
+# The configurations run side by side, since the channel's long transients leave most cores idle
+# towards the end of its run. Each writes its own log, printed whole once all have ended.
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@pids=""; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > $(BUILD)/signoff-run-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; cat $(BUILD)/signoff-run-$$(basename $$config .toml).log; \
+	done; exit $$status
 
 # whole channel at typ with the sequencer acting, one sample at each decade, on the drawn cells
 channel: setup rtl layout
