@@ -137,62 +137,62 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
      - Run
    * - Log slope
      - 100 pA to 1 uA, each mode
-     - 64.6 mV/decade (ss_cold)
-     - 74.6 mV/decade
-     - 87.5 mV/decade (ff_hot)
+     - 64.7 mV/decade (ss_cold)
+     - 74.7 mV/decade
+     - 87.4 mV/decade (ff_hot)
      - transfer
    * - Deviation from the straight line
      - 100 pA to 1 uA, each mode
      -
-     - 0.48 mV
-     - 2.6 mV (ff_hot)
+     - 0.61 mV
+     - 3.9 mV (ff_hot)
      - transfer
    * - Output noise
      - 1 Hz to 1 MHz, 10 nA, fast mode, shot noise included
      -
-     - 0.92 mV rms
-     - 0.99 mV rms (ff_hot)
+     - 0.87 mV rms
+     - 0.95 mV rms (ff_hot)
      - noise
    * - Bandwidth, fast mode
      - 10 nA
-     - 170 kHz (ss_hot)
-     - 210 kHz
+     - 164 kHz (ss_hot)
+     - 201 kHz
      -
      - bandwidth
    * - Bandwidth, low-power mode
      - 10 nA
-     - 89.9 kHz (ss_hot)
-     - 113 kHz
+     - 89.5 kHz (ss_hot)
+     - 112 kHz
      -
      - bandwidth
    * - Output offset, sigma
      - 1 nA, 30 mismatch samples a corner, untrimmed
      -
-     - 6.26 mV
-     - 6.32 mV (ss_cold)
+     - 3.22 mV
+     - 3.33 mV (ss_cold)
      - offset
    * - Wake-up to 5 mV
      - 10 nA, fast mode, photodiode discharged
      -
-     - 4.1 us
-     - 4.7 us (ss_cold)
+     - 4.6 us
+     - 5.4 us (ss_cold)
      - wake_up
    * - Supply current, fast mode
      - 10 nA, enabled and settled
      - 5.28 uA (ss_cold)
-     - 8.38 uA
+     - 8.45 uA
      - 16.2 uA (ff_hot)
      - supply at each corner
    * - Supply current, low-power mode
      - 10 nA, enabled and settled
      - 0.84 uA (ss_cold)
-     - 1.29 uA
+     - 1.31 uA
      - 2.50 uA (ff_hot)
      - supply at each corner
    * - Photoreceptor phase margin
      - 1 nA to 1 uA, both modes
-     - 64.3 degrees (ff_cold)
-     - 65.3 degrees
+     - 61.8 degrees (ff_hot)
+     - 64.3 degrees
      -
      - stability
    * - Buffer phase margin
@@ -204,8 +204,8 @@ named. Typical is the typ corner. Unless stated otherwise the runs are the bench
    * - Bias start-up to 5 % of the final current
      - from enable and from a supply ramp
      -
-     - 1.41 us
-     - 1.95 us (ss_cold)
+     - 1.99 us
+     - 2.74 us (ss_cold)
      - start_up
 
 The offset row's 30 fixed samples estimate the sigma only to about 13 %. With 100 samples
@@ -238,7 +238,9 @@ offset-shares``, runs/offset_shares.txt).
 
 The supply current at ss_cold, ss_hot, ff_cold and ff_hot comes from
 ``signoff sim signoff/logsense.toml supply --corner CORNER``, since the specification's row binds
-typ only.
+typ only. Those runs, and with them the minimum and maximum above and the table below, were made
+before the offset cut. At typ the current rose by 0.07 uA in fast mode and 0.02 uA in low-power
+mode with it.
 
 .. list-table:: Supply current at each corner, 10 nA (supply bench, extracted)
    :header-rows: 1

@@ -39,41 +39,43 @@ sign-off, which adds DRC and LVS. The Run column names the configuration in sign
 
 | Specification row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Log slope, 100 pA to 1 uA, each mode | 55 to 115 mV/decade | 64.6 to 87.5 mV/decade | ss_cold, ff_hot | extracted | logsense, transfer |
-| Deviation from the straight line | 15 mV | 2.6 mV | ff_hot | extracted | logsense, transfer |
-| Output noise, 1 Hz to 1 MHz, 10 nA, fast | 1.5 mV rms | 0.99 mV rms | ff_hot | extracted | logsense, noise |
-| Bandwidth at 10 nA, fast mode | 100 kHz or more | 170 kHz | ss_hot | extracted | logsense and logsense_pr, bandwidth |
-| Bandwidth at 10 nA, low-power mode | 10 kHz or more | 89.9 kHz | ss_hot | extracted | logsense, bandwidth |
-| Output offset sigma at 1 nA, 30 samples a corner | 10 mV | 6.32 mV | ss_cold | extracted | logsense, offset |
-| Wake-up to 5 mV, fast mode, 10 nA | 20 us | 4.7 us | ss_cold | extracted | logsense, wake_up |
-| Supply current, fast mode | 20 uA | 8.38 uA | typ | extracted | logsense, supply |
-| Supply current, low-power mode | 2 uA | 1.29 uA | typ | extracted | logsense, supply |
-| Photoreceptor phase margin, 1 nA to 1 uA, both modes | 45 degrees or more | 64.3 degrees | ff_cold | extracted | logsense, stability |
+| Log slope, 100 pA to 1 uA, each mode | 55 to 115 mV/decade | 64.7 to 87.4 mV/decade | ss_cold, ff_hot | extracted | logsense, transfer |
+| Deviation from the straight line | 15 mV | 3.9 mV | ff_hot | extracted | logsense, transfer |
+| Output noise, 1 Hz to 1 MHz, 10 nA, fast | 1.5 mV rms | 0.95 mV rms | ff_hot | extracted | logsense, noise |
+| Bandwidth at 10 nA, fast mode | 100 kHz or more | 164 kHz | ss_hot | extracted | logsense and logsense_pr, bandwidth |
+| Bandwidth at 10 nA, low-power mode | 10 kHz or more | 89.5 kHz | ss_hot | extracted | logsense, bandwidth |
+| Output offset sigma at 1 nA, 30 samples a corner | 10 mV | 3.33 mV | ss_cold | extracted | logsense, offset |
+| Wake-up to 5 mV, fast mode, 10 nA | 20 us | 5.4 us | ss_cold | extracted | logsense, wake_up |
+| Supply current, fast mode | 20 uA | 8.45 uA | typ | extracted | logsense, supply |
+| Supply current, low-power mode | 2 uA | 1.31 uA | typ | extracted | logsense, supply |
+| Photoreceptor phase margin, 1 nA to 1 uA, both modes | 45 degrees or more | 61.8 degrees | ff_hot | extracted | logsense, stability |
 | Buffer phase margin, 2 pF, both modes | 45 degrees or more | 84.7 degrees | ff_cold | extracted | logsense, stability |
-| Bias start-up to 5 % of the final current | 5 us | 1.95 us | ss_cold | extracted | logsense and logsense_bias, start_up |
-| Sample at valid against the settled output, two fast wake-ups at the minimum wait | 5 mV | 0.0019 mV | ss_cold | extracted | logsense, channel |
-| Five samples at valid against their straight-line fit | 15 mV | 0.22 mV | typ | extracted | logsense, channel_sweep |
+| Bias start-up to 5 % of the final current | 5 us | 2.74 us | ss_cold | extracted | logsense and logsense_bias, start_up |
+| Sample at valid against the settled output, two fast wake-ups at the minimum wait | 5 mV | 0.0004 mV | ss_cold | extracted | logsense, channel |
+| Five samples at valid against their straight-line fit | 15 mV | 0.29 mV | typ | extracted | logsense, channel_sweep |
 | Unknown outputs after reset, Icarus | 0 | 0 | one run | RTL | logsense, logic |
 | Failed checks of the sequencer bench around the model | 0 | 0 | one run | RTL and model | logsense, logic |
-| Model against transistors at 1 nA, both modes | 5 mV | 0.47 mV | ff_hot | extracted | logsense, model |
-| Model against transistors, 10 pA to 1 uA (stretch) | 20 mV | 4.33 mV | ff_cold | extracted | logsense, model |
-| Setup slack of the routed sequencer, slow corner, 5 % derate | 0 ns or more | 12.66 ns | slow | routed | logsense, flow |
-| Hold slack of the routed sequencer, fast corner, 5 % derate | 0 ns or more | 0.117 ns | fast | routed | logsense, flow |
+| Model against transistors at 1 nA, both modes | 5 mV | 0.74 mV | ff_hot | extracted | logsense, model |
+| Model against transistors, 10 pA to 1 uA (stretch) | 20 mV | 7.26 mV | typ | extracted | logsense, model |
+| Setup slack of the routed sequencer, slow corner, 5 % derate | 0 ns or more | 12.47 ns | slow | routed | logsense, flow |
+| Hold slack of the routed sequencer, fast corner, 5 % derate | 0 ns or more | 0.126 ns | fast | routed | logsense, flow |
 | Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | one run | routed | logsense, flow |
 
-The figures come from the CI run of `.ci/run` on a clean clone of the commit that added the
-temperature-correction stage's first cut (10 min 30 s on 8 cores). The project adds rows of its
+The figures come from the CI run of `.ci/run` on a clean clone of the commit that ran the three
+configurations side by side after the offset cut of the photoreceptor and the bias generator
+(29 min 0 s on 8 cores). The project adds rows of its
 own to the same configuration. The channel bench also takes two wake-ups in low-power mode at the
 minimum wait, the second after the shortest gap, and holds each sample within 5 mV of the settled
-output (channel_low_power, 0.28 mV at typ). channel_fast_clock does the same for two fast wake-ups
-on a 10 MHz clock with the sequencer built for it (0.012 mV at ss_hot). Every transistor that sets
+output (channel_low_power, 0.32 mV at typ). channel_fast_clock does the same for two fast wake-ups
+on a 10 MHz clock with the sequencer built for it (0.0017 mV at ff_hot). Every transistor that sets
 an operating window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both modes, and
-the smallest margin is 63.1 mV, on the buffer tail at ss_hot. The feedback device stays in weak inversion at
-1 uA, with an inversion coefficient of 0.020 or less (0.1 is the row's bound). Both come from the
+the smallest margin is 59.7 mV, on the buffer tail at ss_hot. The feedback device stays in weak inversion at
+1 uA, with an inversion coefficient of 0.002 or less (0.1 is the row's bound), now that it is four
+times wider. Both come from the
 transfer bench.
 
-At typ, for example, iref is 9.7 nA, the output sits at 627 mV at 1 nA and rises by 74.6 mV a
-decade (transfer, fast mode), and the noise at 10 nA is 0.92 mV rms with two thirds of its power
+At typ, for example, iref is 10.2 nA, the output sits at 626 mV at 1 nA and rises by 74.7 mV a
+decade (transfer, fast mode), and the noise at 10 nA is 0.87 mV rms with two thirds of its power
 from the bias generator (noise). Both figures come from the same run of signoff/logsense.toml on
 the extracted cells.
 
