@@ -80,7 +80,7 @@ Xstart gate_n ready start_supply vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.
 * at small currents to 1 once settled, so a fixed ratio between the two devices trips at a fixed point
 * of the core's own characteristic. Sense is sized to put that point near half of the final current.
 Xcopy compare gate_p vdda vdda sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of m3
-Xsense compare gate_n vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; trips at 0.5 to 0.7 of the final current
+Xsense compare gate_n vss vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; trips at 0.51 to 0.71 of the final current
 Xhold compare gate_n hold_source vss sg13_lv_nmos w=1.65u l=2u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; doubles sense once ready, for hysteresis
 Xhold_switch hold_source ready vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum switch under Xhold
 Xcompare_on compare en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds not ready while disabled
