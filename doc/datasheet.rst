@@ -124,7 +124,8 @@ Electrical characteristics
 
 Minimum and maximum are the extremes over the five corners, and the corner that gives each is
 named. Typical is the typ corner. Unless stated otherwise the runs are the benches of
-``signoff run signoff/logsense.toml`` on the extracted netlist.
+``signoff run signoff/logsense.toml`` on the extracted netlist, from the CI run after the offset
+cut that the README's results table also gives.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +468,7 @@ The wait that a sample needs grows as the light falls, because the photoreceptor
 the photocurrent. The table gives the slowest settling to 5 mV over the five corners, from the
 discharged state and after a 2 us gap that follows a sample, and a wait_cycles setting about a
 fifth above it at a 1 MHz clock (runs/wake_up_pair.txt, extracted). A setting below the minimum
-wait of the mode counts as the minimum, 10 clocks in fast mode and 20 in low-power mode at 1 MHz.
+wait of the mode counts as the minimum, 11 clocks in fast mode and 20 in low-power mode at 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +518,7 @@ true dark level. The table gives the reading above the settled dark level for a 
 discharged state with no photocurrent, and the time from enable to within 5 mV of the dark level
 (runs/wake_up_pair.txt, wake_up_dark, extracted, typ and ss_hot only). These runs took the
 sample at the earlier minimum waits of 6 and 16 clocks at 1 MHz and were not repeated at today's
-10 and 20 clocks, nor after the photodiode model's clamp stopped carrying gmin.
+11 and 20 clocks, nor after the photodiode model's clamp stopped carrying gmin or the offset cut.
 
 .. list-table::
    :header-rows: 1
