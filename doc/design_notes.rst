@@ -159,7 +159,10 @@ cells. The row holds with a third of the limit to spare, so nothing was changed 
 the layouts vref and vmid stay short and inside their own clusters. No logic track runs beside them
 except en_b, whose gate at Xhold_vref sits on vref. Since the switch became a thick-oxide device,
 en_b runs 1.9 um in Metal1 about 0.3 um from the switch's vref via (from the coordinates of
-layout/logsense_pr.py), and no grounded shield was drawn. A later noise reduction should start at the divider, whose noise falls
+layout/logsense_pr.py), and no grounded shield was drawn. In the photoreceptor as redrawn for the
+offset cut, the extraction (``signoff extract signoff/logsense_pr.toml logsense_pr``) gives 48 aF
+from en_b to vref, 6.7 aF from en to vmid and 5.8 aF from en to vref, and no capacitance from mode
+or ready to either; in the bias generator it gives none. A later noise reduction should start at the divider, whose noise falls
 with its resistance, and at a longer iref stack.
 
 Device probes on the extracted photoreceptor
@@ -546,10 +549,11 @@ The shares' root sum of squares, 6.68 mV before and 3.41 mV after, lies above th
 every device by about a fifth. 60 samples estimate each sigma to about 9 %, so the shares rank the
 groups but do not add exactly.
 
-Mfb against Mref stays above the plan's 2 mV, at 2.42 mV in 200 samples. Besides the threshold
+Mfb against Mref stays above the plan's 2 mV, at 2.42 mV in 200 samples on the schematic (the
+feedback copy of ``make offset-shares`` run with ``--samples 200``). Besides the threshold
 term, which falls with the area, the kit's cards draw an absolute length error for each device,
 which does not fall with the width and counts at 0.18 um. A development run at 0.25 um gave
-1.71 mV in 100 samples, with vref 30 mV higher at ss_hot and 88.5 mV of tail headroom there. The
+1.71 mV in 100 samples on the schematic, against 2.27 mV at 0.18 um on the same samples, with vref 30 mV higher at ss_hot and 88.5 mV of tail headroom there. The
 length was kept, since it sets vref and the tail's headroom at 1.08 V, and the channel already
 meets the offset target.
 
@@ -579,8 +583,9 @@ against the inverting device's gate-source voltage, probed at its source because
 through the pair at a few megahertz. On the drawn cell the pole fell from 14 to 44 MHz to 7 to
 12 MHz in fast mode and from 1.7 to 4.8 MHz to 1.3 to 2.6 MHz in low-power mode over the five
 corners. It now sits 2.2 to 2.9 times above the highest loop crossover in fast mode and 5.3 to 8.7
-times in low-power mode. The photoreceptor's phase margin fell by 0.8 to 7.6 degrees, to 62.6
-degrees at ff_hot in low-power mode.
+times in low-power mode. With the photoreceptor alone redrawn the phase margin fell by 0.8 to 7.6
+degrees, to 62.6 degrees at ff_hot in low-power mode. With both cells redrawn the CI run gives
+61.8 degrees at ff_hot, against the row's 45.
 
 Offset difference between the modes
 -----------------------------------

@@ -304,27 +304,28 @@ from its schematic.
      - Mfb and Mref at four times their area, the pair at twice its area, a long mirror load in
        strong inversion, and m1, m3, m4 and the iref stack at four times their area, both cells
        redrawn.
-     - offset-shares: 2.98 mV with every device, 5.45 before (runs/offset_shares.txt). Offset row
-       and 100-sample record in the README
+     - offset-shares, schematic: 2.98 mV with every device, 5.45 before (runs/offset_shares.txt).
+       Offset row (3.33 mV at ss_cold) and 100-sample record (2.88 and 2.96 mV), extracted, in the
+       README
    * - P1
      - Halving the photoreceptor's offset alone leaves the channel near 4 mV, since the bias
        generator's 2.5 mV is untouched and the amplifier's input offset reaches vlog multiplied by n.
      - Blocks the stage
      - The shares are budgeted at vlog and measured one group at a time. iref's share came down
        with the core's mirrors and the stack.
-     - offset-shares: Mfb against Mref 2.31 mV, pair 1.29 mV, load 1.14 mV, bias core 1.31 mV,
-       iref stack 0.43 mV
+     - offset-shares, schematic: Mfb against Mref 2.31 mV, pair 1.29 mV, load 1.14 mV, bias core
+       1.31 mV, iref stack 0.43 mV
    * - P2
      - A larger mirror load lowers the mirror pole and with it the photoreceptor's phase margin.
      - Breaks photoreceptor_stability
      - The load is long and narrow rather than large, and the stability bench prints the mirror
        pole in each mode.
-     - stability: mirror pole 9.4 MHz fast and 1.98 MHz low power at typ, 23.1 and 2.72 MHz
-       before. Margin 72.8 and 64.3 degrees at typ, 62.6 worst at ff_hot (design notes)
+     - stability, extracted: mirror pole 9.4 MHz fast and 1.98 MHz low power at typ, 23.1 and
+       2.72 MHz before. Margin 72.8 and 64.3 degrees at typ, 61.8 worst at ff_hot in the CI run
    * - P5
      - The plan's port table gave logsense_pr no mode pin, though its nulling resistor is switched
        with the mode.
      - Documentation
      - The photoreceptor's subcircuit carries mode, and the stability bench runs both modes from a
        reset circuit.
-     - stability: 72.8 degrees fast and 64.3 degrees low power at typ
+     - stability, extracted: 72.8 degrees fast and 64.3 degrees low power at typ

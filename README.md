@@ -71,7 +71,8 @@ on a 10 MHz clock with the sequencer built for it (0.0017 mV at ff_hot). Every t
 an operating window keeps a Vds - Vdsat of 50 mV or more at 100 pA and at 1 uA in both modes, and
 the smallest margin is 59.7 mV, on the buffer tail at ss_hot. The feedback device stays in weak inversion at
 1 uA, with an inversion coefficient of 0.002 or less (0.1 is the row's bound), now that it is four
-times wider. Both come from the
+times wider. At that size the estimate, taken from the fall of gm n Ut / Id between 10 nA and
+1 uA, is within its resolution of zero and reads down to -0.001 at ff_hot. Both come from the
 transfer bench.
 
 At typ, for example, iref is 10.2 nA, the output sits at 626 mV at 1 nA and rises by 74.7 mV a
@@ -100,7 +101,7 @@ the mismatch of every other device switched off (benches/offset_shares.py).
 The records are runs/offset_shares_before.txt and runs/offset_shares.txt. With 100 samples on the
 extracted cells (`make offset-samples`, runs/offset_samples.txt) the sigma is 2.88 mV at typ
 and 2.96 mV at ss_cold, against 6.82 and 6.93 mV before the cut. Mfb against Mref stays
-above the 2 mV that the plan gave it, at 2.42 mV in 200 samples, because the kit's cards draw a
+above the 2 mV that the plan gave it, at 2.42 mV in 200 samples on the schematic, because the kit's cards draw a
 length error for each device that does not fall with the width. The design notes give the
 reasons for the sizes, the mirror pole that the longer load costs, and the offset difference
 between the modes.
