@@ -180,15 +180,15 @@ cut that the README's results table also gives.
      - wake_up
    * - Supply current, fast mode
      - 10 nA, enabled and settled
-     - 5.28 uA (ss_cold)
+     - 5.51 uA (ss_cold)
      - 8.45 uA
-     - 16.2 uA (ff_hot)
+     - 15.8 uA (ff_hot)
      - supply at each corner
    * - Supply current, low-power mode
      - 10 nA, enabled and settled
-     - 0.84 uA (ss_cold)
+     - 0.87 uA (ss_cold)
      - 1.31 uA
-     - 2.50 uA (ff_hot)
+     - 2.46 uA (ff_hot)
      - supply at each corner
    * - Photoreceptor phase margin
      - 1 nA to 1 uA, both modes
@@ -239,9 +239,8 @@ offset-shares``, runs/offset_shares.txt).
 
 The supply current at ss_cold, ss_hot, ff_cold and ff_hot comes from
 ``signoff sim signoff/logsense.toml supply --corner CORNER``, since the specification's row binds
-typ only. Those runs, and with them the minimum and maximum above and the table below, were made
-before the offset cut. At typ the current rose by 0.07 uA in fast mode and 0.02 uA in low-power
-mode with it.
+typ only. They were run on the cells after the offset cut, and the typ figures come from the CI
+run.
 
 .. list-table:: Supply current at each corner, 10 nA (supply bench, extracted)
    :header-rows: 1
@@ -250,23 +249,23 @@ mode with it.
      - Fast mode
      - Low-power mode
    * - typ
-     - 8.38 uA
-     - 1.29 uA
+     - 8.45 uA
+     - 1.31 uA
    * - ss_cold
-     - 5.28 uA
-     - 0.84 uA
+     - 5.51 uA
+     - 0.87 uA
    * - ss_hot
-     - 8.19 uA
-     - 1.27 uA
+     - 8.23 uA
+     - 1.28 uA
    * - ff_cold
-     - 10.40 uA
-     - 1.59 uA
+     - 10.41 uA
+     - 1.60 uA
    * - ff_hot
-     - 16.15 uA
-     - 2.50 uA
+     - 15.80 uA
+     - 2.46 uA
 
 The low-power supply current exceeds 2 uA at ff_hot. The specification sets it at typ only,
-where it is 1.29 uA.
+where it is 1.31 uA.
 
 Transfer
 --------
