@@ -6,11 +6,13 @@ Description
 
 logsense is a logarithmic ambient-light front end for IHP SG13G2 at 1.2 V. It turns a photodiode
 current from 100 pA to 1 uA into a voltage that rises by a fixed step per decade of light, and
-drives a 2 pF ADC input. A feedback photoreceptor holds the photodiode at a replica reference, so
-the output is centred on a fraction of the supply with no threshold voltage in it. A self-biased
-bias generator with a fast and a low-power mode, an output buffer and a sequencer complete the
-channel. The sequencer powers the channel ahead of each sample and flags the clock in which the
-ADC may sample, so the channel draws no current between samples.
+drives an ADC input of 2 pF that stays connected to vout through the wake-up and the sample. A
+feedback photoreceptor holds the photodiode at a replica reference, so the output is centred on a
+fraction of the supply with no threshold voltage in it. A self-biased bias generator with a fast
+and a low-power mode, an output buffer and a sequencer complete the channel. The sequencer powers
+the channel ahead of each sample and flags the clock in which the ADC may sample, so the channel's
+bias is off between samples. While disabled the channel still passes the photocurrent from vdda
+through the feedback device, and draws its leakage.
 
 Every figure below names the run that made it and the netlist it comes from. "Extracted" means
 that logsense_pr and logsense_bias were simulated from their drawn and extracted layouts
@@ -109,7 +111,7 @@ Operating conditions
      -
    * - Load at vout
      -
-     - 2 pF
+     - 2 pF that stays connected to vout through the wake-up and the sample
      -
    * - Clock
      -
@@ -118,6 +120,9 @@ Operating conditions
 
 The photodiode's dark current, 10 pA at 85 C and half of that for every 10 C less, adds to the
 photocurrent.
+
+A sampling capacitor that is connected to vout only for the sample, after it was reset or used for
+another input, is not settled by the low-power buffer within one clock at 1 MHz.
 
 Electrical characteristics
 --------------------------
@@ -368,8 +373,8 @@ each decade of light below 10 nA (``make plots``, bandwidth_sweep, extracted).
 
 .. image:: datasheet_noise.png
 
-At 10 nA in fast mode the output noise density is about 1.07 uV/sqrt(Hz) at 1 kHz and
-0.93 uV/sqrt(Hz) at 100 kHz at typ (``make plots``, noise_density, extracted). Most of it comes
+At 10 nA in fast mode the output noise density is about 0.74 uV/sqrt(Hz) at 1 kHz and
+0.91 uV/sqrt(Hz) at 100 kHz at typ (``make plots``, noise_density, extracted). Most of it comes
 from the reference path, the vmid divider, the replica and the bias core. ngspice's .noise
 integrates the small-signal noise of the enabled channel, so the figure does not include the
 sampling of a switched channel.
@@ -377,9 +382,10 @@ sampling of a switched channel.
 Sequencer
 ---------
 
-A start sampled on a rising clock edge from idle latches mode_req into mode. bias_en rises one
-clock later, so the mode has settled at the analog pins before the channel is biased. valid rises
-W clocks after bias_en, where W is wait_cycles or the minimum wait of the mode, whichever is
+start is a request one clock wide, sampled on every rising clock edge. A start still high at the
+next edge is a second request. A start sampled from idle latches mode_req into mode. bias_en rises
+one clock later, so the mode has settled at the analog pins before the channel is biased. valid
+rises W clocks after bias_en, where W is wait_cycles or the minimum wait of the mode, whichever is
 larger, and stays high for one clock. The ADC registers valid on the next edge and samples in the
 clock after it. bias_en and mode hold for two clocks after valid falls, then bias_en falls unless
 another start is pending.
@@ -406,7 +412,7 @@ Reset drops bias_en and mode together.
      - Description
    * - start
      - 1
-     - request, one clock wide or longer
+     - request, one clock wide. A start still high at the next edge is a second request
    * - mode_req
      - 1
      - high for fast mode, latched at the start

@@ -329,3 +329,9 @@ from its schematic.
      - The photoreceptor's subcircuit carries mode, and the stability bench runs both modes from a
        reset circuit.
      - stability, extracted: 72.8 degrees fast and 64.3 degrees low power at typ
+   * - DS1
+     - The datasheet misstated the 1 kHz noise, the current while disabled and the width of start,
+       and left the kind of load at vout open.
+     - Documentation
+     - Corrected in place.
+     - noise_density, extracted, 0.74 uV/sqrt(Hz) at 1 kHz
