@@ -373,11 +373,12 @@ each decade of light below 10 nA (``make plots``, bandwidth_sweep, extracted).
 
 .. image:: datasheet_noise.png
 
-At 10 nA in fast mode the output noise density is about 0.74 uV/sqrt(Hz) at 1 kHz and
-0.91 uV/sqrt(Hz) at 100 kHz at typ (``make plots``, noise_density, extracted). Most of it comes
-from the reference path, the vmid divider, the replica and the bias core. ngspice's .noise
-integrates the small-signal noise of the enabled channel, so the figure does not include the
-sampling of a switched channel.
+At 10 nA in fast mode the output noise density is about 0.74 uV/sqrt(Hz) at 1 kHz and 0.91
+uV/sqrt(Hz) at 100 kHz at typ, extracted. They come from ``signoff sim tests/cases/datasheet.toml
+noise_density --corner typ``, the run of the noise plot's typ curve that ``make plots`` makes,
+rerun on the cells after the offset cut. Most of the noise comes from the reference path, the vmid
+divider, the replica and the bias core. ngspice's .noise integrates the small-signal noise of the
+enabled channel, so the figure does not include the sampling of a switched channel.
 
 Sequencer
 ---------
